@@ -35,6 +35,40 @@ lassign [test_square 2e-6 1.3e-6 8] times values
 check "duty of a 65 % square" {[near [duty_post::duty_pct $times $values 0.6 2e-6] 65.0 0.05]}
 check_error "duty with too few periods" {duty_post::duty_pct $times $values 0.6 14e-6} "*need 5*"
 
+# O-like square, 0.9 to 1.7 V, 100 ns rising and 50 ns falling ramps
+set times {}
+set values {}
+for {set step 0} {$step < 4000} {incr step} {
+    set t [expr {$step * 2e-9}]
+    set phase [expr {fmod($t, 1e-6)}]
+    if {$phase < 100e-9} {
+        set v [expr {0.9 + 0.8 * $phase / 100e-9}]
+    } elseif {$phase < 500e-9} {
+        set v 1.7
+    } elseif {$phase < 550e-9} {
+        set v [expr {1.7 - 0.8 * ($phase - 500e-9) / 50e-9}]
+    } else {
+        set v 0.9
+    }
+    lappend times $t
+    lappend values $v
+}
+check "rise time of a 100 ns ramp" {[near [duty_post::edge_ns $times $values 1e-6 rise] 80.0 0.5]}
+check "fall time of a 50 ns ramp" {[near [duty_post::edge_ns $times $values 1e-6 fall] 40.0 0.5]}
+check_error "edges past the record" {duty_post::edge_ns $times $values 6.5e-6 rise} "*too few half periods*"
+# a 20 ns spike to 2.0 V after each rise must not change the swing
+set spiked {}
+foreach t $times v $values {
+    set phase [expr {fmod($t, 1e-6)}]
+    if {$phase >= 100e-9 && $phase < 120e-9} {
+        set v 2.0
+    }
+    lappend spiked $v
+}
+check "rise time beside an overshoot" {[near [duty_post::edge_ns $times $spiked 1e-6 rise] 80.0 0.5]}
+check "fall time beside an overshoot" {[near [duty_post::edge_ns $times $spiked 1e-6 fall] 40.0 0.5]}
+check_error "edges after the record" {duty_post::edge_ns $times $values 9e-6 rise} "*no samples*"
+
 lassign [test_square 2e-6 0.7e-6 8] times values
 check "mean period of a 2 us square" {[near [oscsim::mean_period $times $values 0.6 3e-6 3] 2e-6 1e-10]}
 check_error "mean period past the record" {oscsim::mean_period $times $values 0.6 12e-6 3} "*need 4*"
