@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists logic sim signoff test check clean
+.PHONY: all netlists logic sim signoff test check clean rules
 
 all: netlists logic
 
@@ -24,6 +24,10 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# LU.b and wide-metal spacing on the drawn CFOA core, measured by our own script
+rules:
+	tclsh scripts/rules.tcl build/layout/cfoa.gds cfoa
 
 # retypes the graded tap string and prints its code table
 .PHONY: r3trim
