@@ -8,11 +8,13 @@
 # - LU.b is measured as the largest Euclidean distance from any point of N+ to the nearest tie, found
 #   to 1 nm by branch and bound. The deck grows the ties by 20 um in octagonal steps and flags only an
 #   N+ area that no grown tie touches, so our figure is the stricter reading of the rule text.
-# - Only Manhattan shapes are measured. A "line" is the part of the metal where a square wider than
-#   the rule's width fits, which is what the deck's shrink-and-grow keeps. A "run" is the length over
-#   which two metal edges face each other with no metal between them, and the wide part of one edge
-#   must overlap that run by more than the rule's length. Diagonal spacing does not count, because
-#   every one of these rules needs a parallel run.
+# - Only Manhattan shapes are measured. A wide line is what the deck's shrink and grow keeps, the
+#   part of the metal that a square wider than the rule's width can reach. The space is taken from
+#   an edge of that wide part to the metal edge facing it across free space, in x and in y only, and
+#   the run is the length over which both edges stay where they are. Diagonal spacing does not count,
+#   because every one of these rules needs a parallel run.
+# - Two wide lines are checked against each other as well. The kit's deck, run through KLayout,
+#   reports no M1.e for two 0.5 um Metal1 lines 0.2 um apart over 5 um, so our counts can be higher.
 
 namespace eval rules {
     # name, GDS layer and datatype from the kit's layer map

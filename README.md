@@ -92,6 +92,21 @@ on every configuration in `signoff/` (about 33 minutes on 8 cores):
 
     make check
 
+The kit's DRC runs inside `signoff`. Apart from it, `make rules` measures LU.b and the wide-metal
+spacing rules on the drawn CFOA core (`build/layout/cfoa.gds`, top cell `cfoa`) with our own
+script, `scripts/rules.tcl`, which reads the GDS itself. It prints each figure as `name = value`,
+one line for each violation with its place in um, and exits non-zero on a violation or on a layout
+that it cannot read or measure. Run on a GDS of your own, it takes the file and the top cell:
+
+    tclsh scripts/rules.tcl build/layout/cfoa.gds cfoa
+
+| Rule | Checked |
+|---|---|
+| LU.b | every point of N+ outside a well within 20 um of a substrate tie (Euclidean) |
+| M1.e, M1.f | 0.22 um beside a Metal1 line wider than 0.3 um over a run above 1 um, 0.6 um for 10 um and 10 um |
+| M2.e to M5.f | 0.24 um beside a line wider than 0.39 um over a run above 1 um, 0.6 um for 10 um and 10 um |
+| TM2.bR | 5 um beside a TopMetal2 line wider than 5 um over a run above 50 um, inductors left out |
+
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with
 OSDI, xschem, Verilator, Icarus Verilog, tclsh and make, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 `.ci/run` checks them and installs the Debian packages that are missing. The last line that
@@ -125,6 +140,6 @@ the first tap of the next share a fine line and the idle buses stay where they a
 | `spice/` | the generator, the converter, the whole macro and the bench's sensor model |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
 | `benches/` | ngspice decks and Tcl command benches, one for each figure of the specification |
-| `scripts/` | netlisting, measurement, trim search and plots |
+| `scripts/` | netlisting, measurement, trim search, plots and the layout rule measurement |
 | `signoff/` | the locked limits, the project's configuration and the pending list |
-| `tests/` | short tests of the measurement scripts and the logic's testbenches |
+| `tests/` | short tests of the measurement scripts and the logic's testbenches, with their small inputs in `tests/cases/` |
