@@ -13,8 +13,10 @@
 #   an edge of that wide part to the metal edge facing it across free space, in x and in y only, and
 #   the run is the length over which both edges stay where they are. Diagonal spacing does not count,
 #   because every one of these rules needs a parallel run.
-# - Two wide lines are checked against each other as well. The kit's deck, run through KLayout,
-#   reports no M1.e for two 0.5 um Metal1 lines 0.2 um apart over 5 um, so our counts can be higher.
+# - Two wide lines are checked against each other, and a notch in one polygon counts like a space.
+#   The kit's deck, run through KLayout, flags neither (it reports no M1.e for two 0.5 um Metal1
+#   lines 0.2 um apart over 5 um), so our counts can be higher than its own.
+# - Runs and the least space are reported for spaces under twice the rule's value only.
 
 namespace eval rules {
     # name, GDS layer and datatype from the kit's layer map
@@ -729,26 +731,76 @@ proc rules::wide_pairs {metal wide} {
     return $result
 }
 
-# Spaces beside wide lines for one rule, given the layer's slabs in both directions and those of
-# its wide-line candidates. Returns {space x y run} in database units.
-proc rules::wide_spaces {metal candidates depth run} {
-    set found {}
-    foreach direction {x y} metal_region $metal candidate_region $candidates {
-        set wide [opening $candidate_region $depth]
-        if {[llength [lindex $wide 0]] == 0} {
-            continue
+# Rectangles that meet the band low..high in x, cut to it
+proc rules::clip_band {rects low high} {
+    set result {}
+    foreach {x0 y0 x1 y1} $rects {
+        if {$x1 > $low && $x0 < $high} {
+            lappend result [expr {max($x0, $low)}] $y0 [expr {min($x1, $high)}] $y1
         }
-        foreach pair [wide_pairs $metal_region $wide] {
-            lassign $pair left right bottom top
-            if {$top - $bottom <= $run} {
+    }
+    return $result
+}
+
+# Wide part of the whole layer as rectangles, found tile by tile. A square that reaches a point
+# lies within depth of it, so each tile is opened with a margin of depth around it.
+proc rules::wide_rects {rects depth unit} {
+    if {[llength $rects] == 0} {
+        return {}
+    }
+    set size [expr {max(10.0 / $unit, 4 * $depth)}]
+    lassign [bounds $rects] left bottom right top
+    set result {}
+    for {set x $left} {$x < $right} {set x [expr {$x + $size}]} {
+        set column [transpose [clip_band $rects [expr {$x - $depth}] [expr {$x + $size + $depth}]]]
+        for {set y $bottom} {$y < $top} {set y [expr {$y + $size}]} {
+            set tile [transpose [clip_band $column [expr {$y - $depth}] [expr {$y + $size + $depth}]]]
+            if {[llength $tile] == 0} {
                 continue
             }
-            set x [expr {($left + $right) / 2.0}]
-            set y [expr {($bottom + $top) / 2.0}]
-            if {$direction eq "y"} {
-                lassign [list $y $x] x y
+            set wide [region_rects [opening [slabs $tile] $depth]]
+            set wide [clip_band $wide $x [expr {$x + $size}]]
+            lappend result {*}[transpose [clip_band [transpose $wide] $y [expr {$y + $size}]]]
+        }
+    }
+    return $result
+}
+
+# Spaces under reach beside wide lines for one rule. Returns {space x y run} in database units.
+# The layer is taken in bands of x with a margin of reach, so that the slabs stay short. A space
+# belongs to the band that holds its left edge.
+proc rules::wide_spaces {rects candidates depth run reach unit} {
+    set wide_rects [wide_rects $candidates $depth $unit]
+    set width [expr {max(10.0 / $unit, 4 * $reach)}]
+    set found {}
+    foreach direction {x y} {
+        if {$direction eq "y"} {
+            set rects [transpose $rects]
+            set wide_rects [transpose $wide_rects]
+        }
+        if {[llength $wide_rects] == 0} {
+            continue
+        }
+        lassign [bounds $wide_rects] start - end -
+        for {set low [expr {$start - $reach}]} {$low < $end + $reach} {set low [expr {$low + $width}]} {
+            set high [expr {$low + $width}]
+            set band_wide [clip_band $wide_rects [expr {$low - $reach}] [expr {$high + $reach}]]
+            if {[llength $band_wide] == 0} {
+                continue
             }
-            lappend found [list [expr {$right - $left}] $x $y [expr {$top - $bottom}]]
+            set metal [slabs [clip_band $rects [expr {$low - $reach}] [expr {$high + $reach}]]]
+            foreach pair [wide_pairs $metal [slabs $band_wide]] {
+                lassign $pair left right bottom top
+                if {$left < $low || $left >= $high || $right - $left >= $reach || $top - $bottom <= $run} {
+                    continue
+                }
+                set x [expr {($left + $right) / 2.0}]
+                set y [expr {($bottom + $top) / 2.0}]
+                if {$direction eq "y"} {
+                    lassign [list $y $x] x y
+                }
+                lappend found [list [expr {$right - $left}] $x $y [expr {$top - $bottom}]]
+            }
         }
     }
     return $found
@@ -1015,22 +1067,15 @@ proc rules::measure {path top} {
     # wide-metal spacing
     set space_violations 0
     set wide_ind [slabs [dict get $shapes IND]]
-    set layer_slabs [dict create]
     foreach {rule layer width run space} $spacing_rules {
-        if {![dict exists $layer_slabs $layer]} {
-            set rects [dict get $shapes $layer]
-            set metal [list [slabs $rects] [slabs [transpose $rects]]]
-            set candidates $metal
-            if {$layer eq "TopMetal2"} {
-                # the deck leaves inductors out of the wide TopMetal2 lines
-                set wide_rects [region_rects [region_op not [lindex $metal 0] $wide_ind]]
-                set candidates [list [slabs $wide_rects] [slabs [transpose $wide_rects]]]
-            }
-            dict set layer_slabs $layer [list $metal $candidates]
+        set rects [dict get $shapes $layer]
+        set candidates $rects
+        if {$layer eq "TopMetal2"} {
+            # the deck leaves inductors out of the wide TopMetal2 lines
+            set candidates [region_rects [region_op not [slabs $rects] $wide_ind]]
         }
-        lassign [dict get $layer_slabs $layer] metal candidates
         set depth [expr {floor($width / $unit + 1e-6) + 1}]
-        set found [wide_spaces $metal $candidates $depth [expr {$run / $unit + 1e-6}]]
+        set found [wide_spaces $rects $candidates $depth [expr {$run / $unit + 1e-6}] [expr {2 * $space / $unit}] $unit]
         set name [string tolower [string map {. {}} $rule]]
         set count 0
         set least Inf
