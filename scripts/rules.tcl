@@ -177,7 +177,7 @@ proc rules::read_gds {path} {
                     fail "$place: cell $value defined twice"
                 }
                 set cell $value
-                dict set cells $cell [dict create rects {} refs {}]
+                dict set cells $cell [dict create shapes {} refs {}]
             }
             ENDSTR {
                 if {$cell eq "" || $cell eq "\0" || $element ne ""} {
@@ -293,15 +293,25 @@ proc rules::add_element {cells_name cell element layer_names place} {
         return
     }
     set layer [dict get $layer_names $key]
-    if {$kind eq "PATH"} {
-        set rects [path_rects $xy [dict get $element width] [dict get $element pathtype] \
-            [dict get $element bgnextn] [dict get $element endextn] "$place on $layer in $cell"]
-    } else {
-        set rects [polygon_rects $xy "$place on $layer in $cell"]
+    # Shapes are cut into rectangles only when their cell is placed, so that a diagonal in a cell
+    # that the top cell does not use cannot stop the run.
+    set shapes [dict get $cells $cell shapes]
+    lappend shapes [list $layer $kind $xy [dict get $element width] [dict get $element pathtype] \
+        [dict get $element bgnextn] [dict get $element endextn] "$place on $layer in $cell"]
+    dict set cells $cell shapes $shapes
+}
+
+proc rules::cell_rects {cells cell} {
+    set result [dict create]
+    foreach shape [dict get $cells $cell shapes] {
+        lassign $shape layer kind xy width pathtype bgnextn endextn place
+        if {$kind eq "PATH"} {
+            dict lappend result $layer {*}[path_rects $xy $width $pathtype $bgnextn $endextn $place]
+        } else {
+            dict lappend result $layer {*}[polygon_rects $xy $place]
+        }
     }
-    set all [dict get $cells $cell rects]
-    dict lappend all $layer {*}$rects
-    dict set cells $cell rects $all
+    return $result
 }
 
 # 2x2 matrix of a reference: mirror about x, then magnify, then rotate
@@ -437,7 +447,7 @@ proc rules::flatten {cells cell {path {}}} {
     if {$cell in $path} {
         fail "cell $cell contains itself through [join $path { > }]"
     }
-    set result [dict get $cells $cell rects]
+    set result [cell_rects $cells $cell]
     foreach ref [dict get $cells $cell refs] {
         lassign $ref child placement
         if {![dict exists $cells $child]} {
