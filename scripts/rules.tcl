@@ -820,16 +820,9 @@ proc rules::wide_spaces {rects candidates depth run reach unit} {
 
 # Rectangles binned on a square grid, as {bin columns rows x y bins}, bins a flat list by column
 proc rules::rect_index {rects bin} {
-    set xs {0}
-    set ys {0}
-    foreach {x0 y0 x1 y1} $rects {
-        lappend xs $x0 $x1
-        lappend ys $y0 $y1
-    }
-    set origin_x [tcl::mathfunc::min {*}$xs]
-    set origin_y [tcl::mathfunc::min {*}$ys]
-    set columns [expr {int(([tcl::mathfunc::max {*}$xs] - $origin_x) / $bin) + 1}]
-    set rows [expr {int(([tcl::mathfunc::max {*}$ys] - $origin_y) / $bin) + 1}]
+    lassign [bounds $rects] origin_x origin_y right top
+    set columns [expr {int(($right - $origin_x) / $bin) + 1}]
+    set rows [expr {int(($top - $origin_y) / $bin) + 1}]
     set bins [lrepeat [expr {$columns * $rows}] {}]
     foreach {x0 y0 x1 y1} $rects {
         set i0 [expr {int(($x0 - $origin_x) / $bin)}]
