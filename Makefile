@@ -85,3 +85,12 @@ plots:
 .PHONY: results
 results:
 	tclsh scripts/results.tcl build/signoff/helka/spec
+
+# each block's shortest bench once at the crossings of sweeps/crossings.toml and at ss_cold,
+# nominal devices; the figures go to build/crossings.log
+CROSSINGS := ss_cold,ff_hot_low,ss_bcs_cold,ff_wcs_hot
+CROSSING_BENCHES := window clamp duty loop start fv trim
+.PHONY: crossings
+crossings: all
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
