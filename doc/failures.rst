@@ -52,6 +52,28 @@ Duty spread blamed on the X pair
   window's low edge fell below the window bench's sweep. The change was taken out again, and the
   row stays open. A Z NMOS mirror in stronger inversion is the next thing to try.
 
+Z mirrors in series with common-gate devices
+  The first plan for taking the Z mirrors out of weak inversion put a common-gate device between
+  each X-stage drain and its mirror diode. Worked through before any simulation, the chains had no
+  path for the X-stage current and passed nanoamperes at every corner, and even the right way round
+  a cascode keeps the diode's whole Vgs between the rails and the X stage. The mirrors were flipped
+  instead: the input device takes its drain on D3 or D4, and a common-gate device carrying 0.25 uA
+  from that drain to the mirror gate holds the drain near its rail.
+
+Duty spread of the flipped Z mirrors
+  With 4/8 um mirrors on both sides the spread fell only from sigma 0.80 to 0.60 % at tt, and the
+  mean moved to 51.4 %, so duty_5pf still missed (53.2 % at mean + 3 sigma). Shifting a 1 mV
+  offset into one device at a time showed the NMOS mirror still set most of it (0.26 % of duty
+  per mV), then the X-stage twins M3 and M6 (5 um2), the PMOS mirror and the 0.25 uA sinks. The
+  NMOS mirror went to 4/16 um, M3 and M6 to 16/2 um (W/L 8 also gave back the window's top at
+  ss_cold, which 10/2 um had cut to -1 mV), the sinks to 8/8 um, and the one that takes the bias
+  back out of Z was made 6 % wider to centre the mean. At tt sigma is then 0.50 % and the row is
+  met (48.6 to 51.6 %), but at ff_cold the mean sits at 50.5 % and mean + 3 sigma reads 52.03 %.
+  Larger mirrors on both sides (6/12 and 6/24 um) with a 0.5 uA bias slowed the edges to 170 and
+  190 ns at tt and left the ss_hot run short of periods, so they were not taken. The mirror gates
+  are charged by the bias alone when the mirror current rises, which is why each size step costs
+  edge time.
+
 VZ that followed the resistor corners
   VZ is IREF's copy times an rppd, so it moves with the rppd corner and reads 0.327 V at ff_cold
   and 0.348 V at tt against 0.35 to 0.40 V. A cut that forced VREF across a 577 kohm rppd with an
