@@ -121,6 +121,27 @@ Slow calibration at ss_cold
   there, but it stopped the start-up bench at 4.9 us at tt and failed the generator's operating
   point, so it is not used.
 
+Start-up stop at the slicer edge (open)
+  The "timestep too small" in the start bench is not a step-size matter. With `set ngdebug` ngspice
+  reports every retry at the stop with a NaN solution ("node vdd is nan"), so the named ESD diode
+  or VDD node is only the first entry in ngspice's order, and no smaller step can recover. The stop
+  comes in the step where the slicer output flips and the pump starts to switch (at 36.97 us at tt,
+  slicer OUT1 at 0.1 V and rising). We restart the bench from every node voltage saved 3.8 us
+  before the stop, and it stops at the same instant, so the stop can be reproduced in two minutes
+  instead of four.
+
+  Two things were found on the way. Each Z edge drives the idle clamp's gain node past its rail
+  through CCU or CCL (DL 0.17 V above VDD, DU 0.12 V below VSS at tt). In the pump, both plates of
+  a flying capacitor float in the gap between Q1 and Q2, and the switches' channel charge pushes
+  the pair down (CA1 from 1.3 to 0.39 V, B2 to 0.39 V below VSS). Neither is proven to be the
+  cause. A 54 fF cap_cmim from each top plate to VSS made it worse in hand runs: the start bench
+  then stopped in the supply ramp, at 8.36 us at tt and 11.9 us at ff_cold. It was taken out
+  again. In a restart from 7.5 us the 8.36 us stop repeats within 20 s, and it is a NaN as well.
+  Replacing only RF, or only RP and RN, with plain resistors of about the same value moves Z by
+  under 2 mV at that instant, and the run then gets through the edge in 10 ps steps. This points
+  at the pump's rppd (r3_cmc), as the note on CDP and CDN in the pump says, but a DC sweep of one
+  rppd from -60 to 60 V at -40 C gives no NaN. The rows start_osc and start_cm stay open.
+
 Reparsing the kit
   alterparam with reset parsed the kit's libraries again for every run. The command benches now
   alter sources and the sensor capacitor in place.
