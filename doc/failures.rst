@@ -121,26 +121,50 @@ Slow calibration at ss_cold
   there, but it stopped the start-up bench at 4.9 us at tt and failed the generator's operating
   point, so it is not used.
 
-Start-up stop at the slicer edge (open)
-  The "timestep too small" in the start bench is not a step-size matter. With `set ngdebug` ngspice
-  reports every retry at the stop with a NaN solution ("node vdd is nan"), so the named ESD diode
-  or VDD node is only the first entry in ngspice's order, and no smaller step can recover. The stop
-  comes in the step where the slicer output flips and the pump starts to switch (at 36.97 us at tt,
-  slicer OUT1 at 0.1 V and rising). We restart the bench from every node voltage saved 3.8 us
-  before the stop, and it stops at the same instant, so the stop can be reproduced in two minutes
-  instead of four.
+Start-up stop at a switching event (open)
+  The "timestep too small" in the start bench is not a step-size matter. With `set ngdebug`
+  ngspice reports the solution as NaN ("node vdd is nan") at every retry, down to a step of
+  1e-19 s, so once one Newton iterate has gone to NaN no smaller step recovers. The ESD diode or
+  VDD node named in the message is only the first entry in ngspice's order. At tt the stop comes
+  in the step where the slicer's first stage (OUT1, then at 0.1 V) starts to flip during a rising
+  Z edge, just before the pump switches. The ff_cold stop at 4.59 us, in the supply ramp, comes
+  as OUT1 passes 0.6 V, so it is the same event. A restart from every node voltage saved 3.8 us
+  earlier stops at the same instant, so the tt stop can be reproduced in two minutes instead of
+  four.
 
-  Two things were found on the way. Each Z edge drives the idle clamp's gain node past its rail
-  through CCU or CCL (DL 0.17 V above VDD, DU 0.12 V below VSS at tt). In the pump, both plates of
-  a flying capacitor float in the gap between Q1 and Q2, and the switches' channel charge pushes
-  the pair down (CA1 from 1.3 to 0.39 V, B2 to 0.39 V below VSS). Neither is proven to be the
-  cause. A 54 fF cap_cmim from each top plate to VSS made it worse in hand runs: the start bench
-  then stopped in the supply ramp, at 8.36 us at tt and 11.9 us at ff_cold. It was taken out
-  again. In a restart from 7.5 us the 8.36 us stop repeats within 20 s, and it is a NaN as well.
-  Replacing only RF, or only RP and RN, with plain resistors of about the same value moves Z by
-  under 2 mV at that instant, and the run then gets through the edge in 10 ps steps. This points
-  at the pump's rppd (r3_cmc), as the note on CDP and CDN in the pump says, but a DC sweep of one
-  rppd from -60 to 60 V at -40 C gives no NaN. The rows start_osc and start_cm stay open.
+  Each of the changes below was tried in a hand run of the whole start bench at tt and at
+  ff_cold. None of them got through, and each stop came at a different switching event: a Z
+  edge with the slicer and the pump, or the r3trim level shifters settling at VDD near 1.33 V in
+  the supply ramp.
+
+  ===========================================================  ==========  ===========
+  Change (hand runs below the first row)                       tt stop     ff_cold stop
+  ===========================================================  ==========  ===========
+  none (sign-off runs)                                         36.97 us    4.59 us
+  54 fF cap_cmim from each pump top plate to VSS               8.36 us     11.9 us
+  no CCU and CCL in the CFOA                                   4.04 us     6.20 us
+  fine-bit XOR taken out (E tied to D, valid at the mid code)  17.87 us    12.83 us
+  RF, RP and RN as plain resistors                             29.54 us    8.97 us
+  ESD pad diodes without the substrate diode (dsub)            17.87 us    8.97 us
+  no ESD diodes at all                                         4.04 us     12.83 us
+  .option pivrel=1e-2                                          34.85 us    8.97 us
+  method=trap                                                  9.15 us     2.58 us
+  itl4=4                                                       not run     4.59 us
+  ===========================================================  ==========  ===========
+
+  With itl4=4 the ff_cold run stops at the same instant, so the NaN appears within the first four
+  Newton iterations of an attempt, not after a long divergence.
+
+  Things seen on the way that are not shown to be the cause: each Z edge drives the idle clamp's
+  gain node past its rail through CCU or CCL (DL 0.17 V above VDD, DU 0.12 V below VSS at tt).
+  In the pump both plates of a flying capacitor float between Q1 and Q2, and the switches'
+  channel charge pulls the pair down (CA1 from 1.3 to 0.39 V, B2 0.39 V below VSS). In the ramp,
+  before the level shifters settle, the E lines of the fine-bit XOR float near mid-rail between
+  transmission gates that are all off. The operating point at time zero also returns NaN in its
+  first Newton iterates whenever the ESD cells are present (the dsub diode alone is enough), and
+  only gmin stepping gets it through. DC sweeps of one rppd (to 3 kV) and one sg13_hv MOS (to
+  100 kV) give no NaN, so no single model was caught returning it. The rows start_osc and
+  start_cm stay open.
 
 Reparsing the kit
   alterparam with reset parsed the kit's libraries again for every run. The command benches now
