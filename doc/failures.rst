@@ -160,11 +160,12 @@ Start-up stop at a switching event (open)
   In the pump both plates of a flying capacitor float between Q1 and Q2, and the switches'
   channel charge pulls the pair down (CA1 from 1.3 to 0.39 V, B2 0.39 V below VSS). In the ramp,
   before the level shifters settle, the E lines of the fine-bit XOR float near mid-rail between
-  transmission gates that are all off. The operating point at time zero also returns NaN in its
-  first Newton iterates whenever the ESD cells are present (the dsub diode alone is enough), and
-  only gmin stepping gets it through. DC sweeps of one rppd (to 3 kV) and one sg13_hv MOS (to
-  100 kV) give no NaN, so no single model was caught returning it. The rows start_osc and
-  start_cm stay open.
+  transmission gates that are all off. The operating point at time zero also goes to NaN in its
+  first Newton iterates, and only gmin stepping gets it through. Whether it does turns on details
+  as small as the saturation current of one diode from VSS to VDD (NaN with 3.8e-14 A or
+  1.7e-16 A, none with 1e-14 A or without the diode), so the NaN comes from the Newton path
+  running away, not from one model. DC sweeps of one rppd (to 3 kV) and one sg13_hv MOS (to
+  100 kV) give no NaN either. The rows start_osc and start_cm stay open.
 
 Reparsing the kit
   alterparam with reset parsed the kit's libraries again for every run. The command benches now
