@@ -143,6 +143,52 @@ Slow calibration at ss_cold
   there, but it stopped the start-up bench at 4.9 us at tt and failed the generator's operating
   point, so it is not used.
 
+Start-up stop at a switching event (open)
+  The "timestep too small" in the start bench is not a step-size matter. With `set ngdebug`
+  ngspice reports the solution as NaN ("node vdd is nan") at every retry, down to a step of
+  1e-19 s, so once one Newton iterate has gone to NaN no smaller step recovers. The ESD diode or
+  VDD node named in the message is only the first entry in ngspice's order. At tt the stop comes
+  in the step where the slicer's first stage (OUT1, then at 0.1 V) starts to flip during a rising
+  Z edge, just before the pump switches. The ff_cold stop at 4.59 us, in the supply ramp, comes
+  as OUT1 passes 0.6 V, so it is the same event. A restart from every node voltage saved 3.8 us
+  earlier stops at the same instant, so the tt stop can be reproduced in two minutes instead of
+  four.
+
+  Each of the changes below was tried in a hand run of the whole start bench at tt and at
+  ff_cold. None of them got through, and each stop came at a different switching event: a Z
+  edge with the slicer and the pump, or the r3trim level shifters settling at VDD near 1.33 V in
+  the supply ramp.
+
+  ===========================================================  ==========  ===========
+  Change (hand runs below the first row)                       tt stop     ff_cold stop
+  ===========================================================  ==========  ===========
+  none (sign-off runs)                                         36.97 us    4.59 us
+  54 fF cap_cmim from each pump top plate to VSS               8.36 us     11.9 us
+  no CCU and CCL in the CFOA                                   4.04 us     6.20 us
+  fine-bit XOR taken out (E tied to D, valid at the mid code)  17.87 us    12.83 us
+  RF, RP and RN as plain resistors                             29.54 us    8.97 us
+  ESD pad diodes without the substrate diode (dsub)            17.87 us    8.97 us
+  no ESD diodes at all                                         4.04 us     12.83 us
+  .option pivrel=1e-2                                          34.85 us    8.97 us
+  method=trap                                                  9.15 us     2.58 us
+  itl4=4                                                       not run     4.59 us
+  ===========================================================  ==========  ===========
+
+  With itl4=4 the ff_cold run stops at the same instant, so the NaN appears within the first four
+  Newton iterations of an attempt, not after a long divergence.
+
+  Things seen on the way that are not shown to be the cause: each Z edge drives the idle clamp's
+  gain node past its rail through CCU or CCL (DL 0.17 V above VDD, DU 0.12 V below VSS at tt).
+  In the pump both plates of a flying capacitor float between Q1 and Q2, and the switches'
+  channel charge pulls the pair down (CA1 from 1.3 to 0.39 V, B2 0.39 V below VSS). In the ramp,
+  before the level shifters settle, the E lines of the fine-bit XOR float near mid-rail between
+  transmission gates that are all off. The operating point at time zero also goes to NaN in its
+  first Newton iterates, and only gmin stepping gets it through. Whether it does turns on details
+  as small as the saturation current of one diode from VSS to VDD (NaN with 3.8e-14 A or
+  1.7e-16 A, none with 1e-14 A or without the diode), so the NaN comes from the Newton path
+  running away, not from one model. DC sweeps of one rppd (to 3 kV) and one sg13_hv MOS (to
+  100 kV) give no NaN either. The rows start_osc and start_cm stay open.
+
 Reparsing the kit
   alterparam with reset parsed the kit's libraries again for every run. The command benches now
   alter sources and the sensor capacitor in place.
