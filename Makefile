@@ -81,3 +81,17 @@ plots:
 .PHONY: results
 results:
 	tclsh scripts/results.tcl build/signoff/helka/spec
+
+# the CFOA core drawn in Magic; the GDS carries EXTBlock over the rppd segments
+.PHONY: layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/cfoa.gds
+
+build/layout/cfoa.gds: layout/cfoa.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cfoa.tcl > magic.log 2>&1 \
+		|| { cat magic.log; exit 1; }
+	@grep -q '^cfoa: ' build/layout/magic.log || { cat build/layout/magic.log; echo "make layout: the script stopped"; exit 1; }
+	@grep '^cfoa: ' build/layout/magic.log

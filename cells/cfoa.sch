@@ -277,21 +277,3 @@ C {lab_pin.sym} 1820 1470 0 0 {name=l167 lab=O}
 C {lab_pin.sym} 1780 1500 0 0 {name=l168 lab=N2O}
 C {lab_pin.sym} 1820 1530 0 0 {name=l169 lab=VSS}
 C {lab_pin.sym} 1820 1500 0 0 {name=l170 lab=O}
-
-T {estimated wire loads} 0 1720 0 0 0.3 0.3 {}
-C {capa.sym} 0 1800 0 0 {name=Cw1 m=1 value=8f}
-C {lab_pin.sym} 0 1770 0 0 {name=l171 lab=Z}
-C {lab_pin.sym} 0 1830 0 0 {name=l172 lab=VSS}
-T {Z: mirrors, clamps, R2, buffer} 20 1800 0 0 0.15 0.15 {}
-C {capa.sym} 200 1800 0 0 {name=Cw2 m=1 value=10f}
-C {lab_pin.sym} 200 1770 0 0 {name=l173 lab=O}
-C {lab_pin.sym} 200 1830 0 0 {name=l174 lab=VSS}
-T {O: to Y and the pin} 220 1800 0 0 0.15 0.15 {}
-C {capa.sym} 400 1800 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 400 1770 0 0 {name=l175 lab=X}
-C {lab_pin.sym} 400 1830 0 0 {name=l176 lab=VSS}
-T {X to R1} 420 1800 0 0 0.15 0.15 {}
-C {capa.sym} 600 1800 0 0 {name=Cw4 m=1 value=5f}
-C {lab_pin.sym} 600 1770 0 0 {name=l177 lab=N1}
-C {lab_pin.sym} 600 1830 0 0 {name=l178 lab=VSS}
-T {N1} 620 1800 0 0 0.15 0.15 {}
