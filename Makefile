@@ -95,3 +95,8 @@ build/layout/cfoa.gds: layout/cfoa.tcl
 		|| { cat magic.log; exit 1; }
 	@grep -q '^cfoa: ' build/layout/magic.log || { cat build/layout/magic.log; echo "make layout: the script stopped"; exit 1; }
 	@grep '^cfoa: ' build/layout/magic.log
+
+# the datasheet's picture of the drawn core
+.PHONY: layout-plot
+layout-plot: build/layout/cfoa.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/cfoa.gds doc/plots/cfoa_layout.png

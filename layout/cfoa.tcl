@@ -126,7 +126,7 @@ foreach line [split $devices \n] {
 
 # generated cells, one for each kind and size, with their port labels
 proc cell_for {kind w l} {
-    global cells ports_of
+    global cells ports_of body_half
     set key "$kind $w $l"
     if {[info exists cells($key)]} { return $cells($key) }
     box values 0 0 0 0
@@ -141,7 +141,12 @@ proc cell_for {kind w l} {
     delete
     writeall force $def
     set file [open $def.mag]
+    set layer ""
     foreach line [split [read $file] \n] {
+        regexp {^<< (\S+) >>} $line -> layer
+        if {$layer eq "ppolyres" && [regexp {^rect \S+ \S+ \S+ (\d+)} $line -> top]} {
+            set body_half($def) [expr {$top * 0.005}]
+        }
         if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> x y port]} {
             dict set ports_of($def) $port [list [expr {$x * 0.005}] [expr {$y * 0.005}]]
         }
@@ -270,7 +275,8 @@ for {set row 0} {$row < $row_count} {incr row} {
     }
 }
 
-# spines on Metal4 at the right for nets in more than one channel, and ports
+# spines on Metal4 for nets in more than one channel, and for ports, each in a
+# free column near the middle of its terminals
 set spine_nets {}
 foreach net [concat $ports [lsort -unique [concat {*}[lmap k [lsort -integer [array names channel_nets]] {set channel_nets($k)}]]]] {
     if {[lsearch $spine_nets $net] >= 0} { continue }
@@ -280,11 +286,27 @@ foreach net [concat $ports [lsort -unique [concat {*}[lmap k [lsort -integer [ar
     }
     if {$seen > 1 || [lsearch $ports $net] >= 0} { lappend spine_nets $net }
 }
-set spine_left [expr {$widest + 2.0}]
-set index 0
+set blocked {}
+for {set row 0} {$row < $row_count} {incr row} {
+    foreach stub $stubs($row) {
+        lassign $stub net sx sy dir layer
+        lappend stub_xs($net) $sx
+        if {$layer eq "m4"} { lappend blocked $sx }
+    }
+}
+set taken {}
 foreach net $spine_nets {
-    set spine_x($net) [expr {$spine_left + $index * $spine_pitch}]
-    incr index
+    set middle [expr {([tcl::mathfunc::min {*}$stub_xs($net)] + [tcl::mathfunc::max {*}$stub_xs($net)]) / 2.0}]
+    set home [expr {round(($middle - 0.5) / $spine_pitch)}]
+    for {set step 0} {1} {incr step} {
+        set column [expr {$home + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+        set x [expr {0.5 + $column * $spine_pitch}]
+        if {$x < 1.0 || [lsearch $taken $column] >= 0} { continue }
+        if {[llength [lmap b $blocked {if {abs($b - $x) > 0.8} continue; set b}]]} { continue }
+        break
+    }
+    lappend taken $column
+    set spine_x($net) $x
 }
 
 # tracks: left-edge packing of each net's span within a half channel
@@ -376,7 +398,6 @@ for {set row 0} {$row < $row_count} {incr row} {
 }
 
 # stubs down or up to their tracks, the tracks, and the spines
-set spine_ends {}
 for {set k 0} {$k <= $row_count} {incr k} {
     foreach half {lower upper} {
         foreach span $spans($k,$half) {
@@ -431,7 +452,7 @@ foreach outline $segment_outlines {
     lassign $outline def cx cy l
     set key [string map {. p} $l]
     if {![info exists extblock($key)]} {
-        set half [expr {round(($l / 2.0 + 0.61) * 1000)}]
+        set half [expr {round(($body_half($def) + 0.61) * 1000)}]
         write_box_gds extblock_$key.gds extblock_$key 111 [list -430 -$half 430 $half]
         gds readonly true
         gds read extblock_$key.gds
@@ -443,7 +464,7 @@ foreach outline $segment_outlines {
 }
 
 select top cell
-puts "cfoa: [llength [array names device]] devices, [llength $spine_nets] spines, [format %.1f [expr {$spine_left + [llength $spine_nets] * $spine_pitch}]] x [format %.1f $total_height] um"
+puts "cfoa: [llength [array names device]] devices, [llength $spine_nets] spines, [format %.1f $widest] x [format %.1f $total_height] um"
 writeall force
 gds write cfoa.gds
 quit -noprompt
