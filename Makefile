@@ -8,7 +8,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists logic sim signoff test check clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -36,6 +36,7 @@ test:
 # the README's test command: the project's tests, then the whole sign-off
 check: all
 	tclsh tests/run.tcl
+	signoff run signoff/cfoa.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # calibration logic: Verilator model for d_cosim, testbench, reset test, d_cosim smoke test

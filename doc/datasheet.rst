@@ -8,8 +8,8 @@ calibration logic trims the generator so that the on-chip 10 pF reference runs a
 switches the generator over to the sensor.
 
 Every figure in this datasheet is marked with where it comes from. At present that is always the
-schematic, simulated in ngspice by the sign-off runs named below. No figure comes from the model or
-from an extracted layout yet, because neither exists.
+schematic, simulated in ngspice by the sign-off runs named below. No figure comes from the model, which does
+not exist yet, or from the extracted CFOA layout, which was drawn after these runs.
 
 Pins
 ----

@@ -27,8 +27,8 @@ note what went wrong on the way.
 
 ## Results
 
-Every figure below comes from the schematic, since no layout is drawn yet. They are the figures of
-one run of `signoff run signoff/helka.toml`, whole, on commit 852f276,
+Every figure below comes from the schematic, since that run came before the CFOA layout. They are
+the figures of one run of `signoff run signoff/helka.toml`, whole, on commit 852f276,
 tabulated by `make results`. A range is the least and greatest of the mismatch samples, and for
 duty_5pf the mean minus and plus three sigma of 20 samples. "no value" means the run gave no figure,
 and the reason is on the pending list. Rows whose names start with review_ and cfoa_ are the
@@ -75,11 +75,21 @@ project's own, from the design review.
 | cfoa_vz_match | ≥ -2, ≤ 2 % | -0.9412 | -1.122 | -1.701 | 0.03432 |
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
-The real-number model, the logic's OpenROAD flow, the CFOA layout and the planted faults are not
-built yet. The sign-off part of that run took 27 minutes on 8 cores, and the whole of `.ci/run`
+The real-number model, the logic's OpenROAD flow and the planted faults are not built yet. The sign-off part of that run took 27 minutes on 8 cores, and the whole of `.ci/run`
 on a clean clone of commit 5c7c7be took 33 minutes, over the 30 minutes that CI aims at. Most of
 it is the whole-circuit calibration, which runs the 64 MHz logic clock in d_cosim beside some 500
 transistors.
+
+## CFOA layout
+
+The CFOA core is drawn in Magic by `layout/cfoa.tcl` (`make layout`), which places the kit's
+device generators in rows and wires them with straight metal. Its device sizes, finger counts and
+row order sit in two tables at the top of the script. Matched pairs are placed in common centroid
+with dummies at the ends, and the long rppd resistors are series segments of about 40 um.
+`signoff/cfoa.toml` checks the core alone (DRC in the kit's deck, LVS, and the window margins of
+`benches/cfoa_window.sp` on the extracted netlist), and in `signoff/helka.toml` every bench
+simulates the extracted core with its wiring capacitance. `make layout-plot` draws
+`doc/plots/cfoa_layout.png`.
 
 ## Running it
 
