@@ -14,7 +14,7 @@ Vib3 IB3 0 0.8
 
 Vy YS 0 1.3
 Ry YS Y 100
-xdut Y X Z O IB1 VREF VDD 0 cfoa
+xdut Y X Z O IB1 VREF VDD 0 DU DU DL DL cfoa
 xr1 X VREF 0 rppd w=0.5e-6 l=167e-6 b=0 m=1
 Vzf ZF 0 1.3
 Rzf ZF Z 1e12

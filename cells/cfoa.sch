@@ -13,6 +13,11 @@ C {ipin.sym} -400 -160 0 0 {name=p5 lab=IB}
 C {ipin.sym} -400 -120 0 0 {name=p6 lab=VREF}
 C {iopin.sym} -400 -80 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -40 0 0 {name=p8 lab=VSS}
+C {iopin.sym} -300 -80 0 0 {name=p9 lab=DU}
+C {iopin.sym} -300 -40 0 0 {name=p10 lab=DUG}
+C {iopin.sym} -200 -80 0 0 {name=p11 lab=DL}
+C {iopin.sym} -200 -40 0 0 {name=p12 lab=DLG}
+T {clamp loop breaks: DU to DUG and DL to DLG are joined one level up} -300 0 0 0 0.15 0.15 {}
 
 T {bias} 0 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB1 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -84,29 +89,91 @@ C {lab_pin.sym} 1020 330 0 0 {name=l43 lab=D4}
 C {lab_pin.sym} 1020 300 0 0 {name=l44 lab=X}
 T {X pull-down; wide so sinking Rx matches sourcing} 1000 350 0 0 0.15 0.15 {}
 
-T {Z mirrors: area for the Z offset current, low Vdsat for the 7 uA peak; their gate poles sit in the flip loop} 0 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MP3D l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l45 lab=VDD}
-C {lab_pin.sym} -20 600 0 0 {name=l46 lab=D3}
-C {lab_pin.sym} 20 630 0 0 {name=l47 lab=D3}
-C {lab_pin.sym} 20 600 0 0 {name=l48 lab=VDD}
-T {80 um2 a device; L 4 um: at L 8 um the D3 pole (about 90 ns at 1 uA) set the edge and its supply drift} 0 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=MP3Z l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 570 0 0 {name=l49 lab=VDD}
-C {lab_pin.sym} 180 600 0 0 {name=l50 lab=D3}
-C {lab_pin.sym} 220 630 0 0 {name=l51 lab=Z}
-C {lab_pin.sym} 220 600 0 0 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MN4D l=2.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 0 {name=l53 lab=D4}
-C {lab_pin.sym} 380 600 0 0 {name=l54 lab=D4}
-C {lab_pin.sym} 420 630 0 0 {name=l55 lab=VSS}
-C {lab_pin.sym} 420 600 0 0 {name=l56 lab=VSS}
-T {L 2.5 um for a faster D4 pole and rise-fall balance; D4 below X - 0.1 V at 7 uA, ss_cold} 400 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MN4Z l=2.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l57 lab=Z}
-C {lab_pin.sym} 580 600 0 0 {name=l58 lab=D4}
-C {lab_pin.sym} 620 630 0 0 {name=l59 lab=VSS}
-C {lab_pin.sym} 620 600 0 0 {name=l60 lab=VSS}
+T {Z mirrors in strong inversion; common-gate MC3 and MC4 hold the X-stage drains near the rails} 0 520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MP3D l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l1000 lab=VDD}
+C {lab_pin.sym} -20 600 0 0 {name=l1001 lab=G3}
+C {lab_pin.sym} 20 630 0 0 {name=l1002 lab=D3}
+C {lab_pin.sym} 20 600 0 0 {name=l1003 lab=VDD}
+T {W/L 0.5: Vov about 0.25 V at the flip current} 0 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=MP3Z l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 570 0 0 {name=l1004 lab=VDD}
+C {lab_pin.sym} 180 600 0 0 {name=l1005 lab=G3}
+C {lab_pin.sym} 220 630 0 0 {name=l1006 lab=Z}
+C {lab_pin.sym} 220 600 0 0 {name=l1007 lab=VDD}
+T {twin of MP3D} 200 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=MC3 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=l1008 lab=D3}
+C {lab_pin.sym} 380 600 0 0 {name=l1009 lab=VC3}
+C {lab_pin.sym} 420 630 0 0 {name=l1010 lab=G3}
+C {lab_pin.sym} 420 600 0 0 {name=l1011 lab=VDD}
+T {wide: D3 about VDD - 0.6 V} 400 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MKC3 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 0 {name=l1012 lab=G3}
+C {lab_pin.sym} 580 600 0 0 {name=l1013 lab=IB}
+C {lab_pin.sym} 620 630 0 0 {name=l1014 lab=VSS}
+C {lab_pin.sym} 620 600 0 0 {name=l1015 lab=VSS}
+T {0.25 uA through MC3} 600 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MKZ3 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 0 {name=l1016 lab=Z}
+C {lab_pin.sym} 780 600 0 0 {name=l1017 lab=IB}
+C {lab_pin.sym} 820 630 0 0 {name=l1018 lab=VSS}
+C {lab_pin.sym} 820 600 0 0 {name=l1019 lab=VSS}
+T {twin of MKC3: takes the 0.25 uA back out of Z} 800 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 600 0 0 {name=MB3C l=12u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 570 0 0 {name=l1020 lab=VDD}
+C {lab_pin.sym} 980 600 0 0 {name=l1021 lab=VC3}
+C {lab_pin.sym} 1020 630 0 0 {name=l1022 lab=VC3}
+C {lab_pin.sym} 1020 600 0 0 {name=l1023 lab=VDD}
+T {VC3 one strong Vsg below VDD} 1000 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MKB3 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=l1024 lab=VC3}
+C {lab_pin.sym} 1180 600 0 0 {name=l1025 lab=IB}
+C {lab_pin.sym} 1220 630 0 0 {name=l1026 lab=VSS}
+C {lab_pin.sym} 1220 600 0 0 {name=l1027 lab=VSS}
+T {1 uA} 1200 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 750 0 0 {name=MN4D l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 720 0 0 {name=l1028 lab=D4}
+C {lab_pin.sym} -20 750 0 0 {name=l1029 lab=G4}
+C {lab_pin.sym} 20 780 0 0 {name=l1030 lab=VSS}
+C {lab_pin.sym} 20 750 0 0 {name=l1031 lab=VSS}
+T {W/L 0.5: Vov about 0.2 V at the flip current} 0 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 750 0 0 {name=MN4Z l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 720 0 0 {name=l1032 lab=Z}
+C {lab_pin.sym} 180 750 0 0 {name=l1033 lab=G4}
+C {lab_pin.sym} 220 780 0 0 {name=l1034 lab=VSS}
+C {lab_pin.sym} 220 750 0 0 {name=l1035 lab=VSS}
+T {twin of MN4D} 200 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 750 0 0 {name=MC4 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 720 0 0 {name=l1036 lab=G4}
+C {lab_pin.sym} 380 750 0 0 {name=l1037 lab=VC4}
+C {lab_pin.sym} 420 780 0 0 {name=l1038 lab=D4}
+C {lab_pin.sym} 420 750 0 0 {name=l1039 lab=VSS}
+T {wide: D4 about 0.35 V} 400 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 750 0 0 {name=MSC4 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 720 0 0 {name=l1040 lab=VDD}
+C {lab_pin.sym} 580 750 0 0 {name=l1041 lab=PB}
+C {lab_pin.sym} 620 780 0 0 {name=l1042 lab=G4}
+C {lab_pin.sym} 620 750 0 0 {name=l1043 lab=VDD}
+T {0.25 uA through MC4} 600 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 750 0 0 {name=MSZ4 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 720 0 0 {name=l1044 lab=VDD}
+C {lab_pin.sym} 780 750 0 0 {name=l1045 lab=PB}
+C {lab_pin.sym} 820 780 0 0 {name=l1046 lab=Z}
+C {lab_pin.sym} 820 750 0 0 {name=l1047 lab=VDD}
+T {twin of MSC4: puts the 0.25 uA back into Z} 800 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 750 0 0 {name=MB4C l=12u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 720 0 0 {name=l1048 lab=VC4}
+C {lab_pin.sym} 980 750 0 0 {name=l1049 lab=VC4}
+C {lab_pin.sym} 1020 780 0 0 {name=l1050 lab=VSS}
+C {lab_pin.sym} 1020 750 0 0 {name=l1051 lab=VSS}
+T {VC4 one strong Vgs above VSS} 1000 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 750 0 0 {name=MSB4 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 720 0 0 {name=l1052 lab=VDD}
+C {lab_pin.sym} 1180 750 0 0 {name=l1053 lab=PB}
+C {lab_pin.sym} 1220 780 0 0 {name=l1054 lab=VC4}
+C {lab_pin.sym} 1220 750 0 0 {name=l1055 lab=VDD}
+T {1 uA} 1200 800 0 0 0.15 0.15 {}
 
 T {window references: VH = VREF + VZ, VL = VREF - VZ, VZ = (2 uA - 0.1 uA) x 166 k} 0 820 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MSH1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -179,7 +246,7 @@ C {lab_pin.sym} 620 1200 0 0 {name=l104 lab=VSS}
 T {0.1 uA, the current left at the flip} 600 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=M2C l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l105 lab=Z}
-C {lab_pin.sym} 780 1200 0 0 {name=l106 lab=DU}
+C {lab_pin.sym} 780 1200 0 0 {name=l106 lab=DUG}
 C {lab_pin.sym} 820 1230 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 820 1200 0 0 {name=l108 lab=VSS}
 T {sinks up to 7 uA} 800 1250 0 0 0.15 0.15 {}
@@ -212,7 +279,7 @@ C {lab_pin.sym} 1820 1200 0 0 {name=l126 lab=VDD}
 T {0.1 uA, the current left at the flip} 1800 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1200 0 0 {name=M4C l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 0 {name=l127 lab=VDD}
-C {lab_pin.sym} 1980 1200 0 0 {name=l128 lab=DL}
+C {lab_pin.sym} 1980 1200 0 0 {name=l128 lab=DLG}
 C {lab_pin.sym} 2020 1230 0 0 {name=l129 lab=Z}
 C {lab_pin.sym} 2020 1200 0 0 {name=l130 lab=VDD}
 T {sources up to 7 uA} 2000 1250 0 0 0.15 0.15 {}

@@ -15,10 +15,20 @@ set devices {
     MKN2  n 8     2     1 N2   IB   VSS  VSS
     M3    n 2.5   1     2 D3   N1   X    VSS
     M4    p 10    1     4 D4   N2   X    X
-    MP3D  p 10    4     2 D3   D3   VDD  VDD
-    MP3Z  p 10    4     2 Z    D3   VDD  VDD
-    MN4D  n 10    2.5   4 D4   D4   VSS  VSS
-    MN4Z  n 10    2.5   4 Z    D4   VSS  VSS
+    MP3D  p 2     8     2 D3   G3   VDD  VDD
+    MP3Z  p 2     8     2 Z    G3   VDD  VDD
+    MC3   p 10    1     1 G3   VC3  D3   VDD
+    MKC3  n 6     6     1 G3   IB   VSS  VSS
+    MKZ3  n 6     6     1 Z    IB   VSS  VSS
+    MB3C  p 2     12    1 VC3  VC3  VDD  VDD
+    MKB3  n 8     2     1 VC3  IB   VSS  VSS
+    MN4D  n 2     8     2 D4   G4   VSS  VSS
+    MN4Z  n 2     8     2 Z    G4   VSS  VSS
+    MC4   n 10    1     1 G4   VC4  D4   VSS
+    MSC4  p 4     8     1 G4   PB   VDD  VDD
+    MSZ4  p 4     8     1 Z    PB   VDD  VDD
+    MB4C  n 2     12    1 VC4  VC4  VSS  VSS
+    MSB4  p 4     2     1 VC4  PB   VDD  VDD
     MSH1  p 8     2     1 VHC  PB   VDD  VDD
     MSH2  p 8     2     1 VH   PC   VHC  VDD
     MSH3  p 8     2     1 VLMC PB   VDD  VDD
@@ -29,12 +39,12 @@ set devices {
     MKGH  n 3.2   8     1 GH   IB   VSS  VSS
     M1C   p 1     1     2 DU   GH   Z    VDD
     MKDU  n 3.2   8     1 DU   IB   VSS  VSS
-    M2C   n 2     1     1 Z    DU   VSS  VSS
+    M2C   n 2     1     1 Z    DUG  VSS  VSS
     M3R   n 1     1     2 GL   GL   VL   VSS
     MSGL  p 1.6   8     1 GL   PB   VDD  VDD
     M3C   n 1     1     2 DL   GL   Z    VSS
     MSDL  p 1.6   8     1 DL   PB   VDD  VDD
-    M4C   p 4     1     1 Z    DL   VDD  VDD
+    M4C   p 4     1     1 Z    DLG  VDD  VDD
     MSAO  p 8     2     2 AO   PB   VDD  VDD
     M1O   p 4     0.5   2 VSS  Z    AO   AO
     M5O   p 4     0.5   2 BO   BO   AO   AO
@@ -53,24 +63,24 @@ set devices {
 
 # Rows from the bottom, each a list of groups {bulk unit ...}. A PMOS group is
 # one n-well. ~NAME is a dummy of NAME's size with every terminal on the bulk.
-# The second row keeps room on its right for a longer NMOS Z mirror.
 set rows {
     {n {VSS ~MB1 MB1 MB2 MB2 MB1 MB1 MB2 MB2 MB1 ~MB1}
        {VSS ~MKN2O MKN2O MKN2O MKN2O MKN2O ~MKN2O} {VSS MB4 MKN2}}
-    {n {VSS ~MN4D MN4D MN4Z MN4Z MN4D MN4D MN4Z MN4Z MN4D ~MN4D}
-       {VSS ~MKLD MKLD MKL MKL MKLD ~MKLD}}
+    {n {VSS ~MN4D MN4D MN4Z MN4Z MN4D ~MN4D} {VSS MKC3 MKZ3 MKB3 MC4}}
     {n {VSS ~M3 M3 M6 M6 M3 ~M3} {VSS ~M3R M3R M3C M3C M3R ~M3R}
        {VSS M2C M6O ~M3O M3O M3O ~M3O} {VSS MKGH MKDU}}
+    {n {VSS ~MKLD MKLD MKL MKL MKLD ~MKLD} {VSS MB4C}}
     {p {X ~M4 M4 M4} {Y M8 M8 M8 M8} {X M4 M4 ~M4}
        {AO ~M1O M1O M5O M5O M1O ~M1O} {BO ~M8O M8O M8O ~M8O} {O ~M4O M4O M4O M4O ~M4O}}
-    {p {VDD ~MP3D MP3D MP3Z MP3Z MP3D ~MP3D ~M1R M1R M1C M1C M1R ~M1R MB3 MB3 MB5 MSN1}}
-    {p {VDD MSH1 MSH2 MSH3 MSH4 MSGL MSDL M4C MSAO MSAO MSN1O}}
+    {p {VDD ~MP3D MP3D MP3Z MP3Z MP3D ~MP3D MC3 ~M1R M1R M1C M1C M1R ~M1R}}
+    {p {VDD MB3 MB3 MB5 MSN1 MSH1 MSH2 MSH3 MSH4 M4C MSAO MSAO MSN1O MB3C}}
+    {p {VDD MSC4 MSZ4 MSB4 MSGL MSDL}}
     {r {VSS ~RZH RZH RZL RZL RZH RZH RZL RZL RZH RZH RZL RZL RZH RZH RZL RZL RZH ~RZH}
        {VSS R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 ~R2}}
     {c {VSS CCU CCL}}
 }
 
-set ports {Y X Z O IB VREF VDD VSS}
+set ports {Y X Z O IB VREF VDD VSS DU DUG DL DLG}
 
 # spacing, in um
 set tap_height 1.0
@@ -78,10 +88,6 @@ set device_gap 1.0
 set group_gap 3.0
 set track_pitch 0.7
 set spine_pitch 1.0
-set wire_width 0.3
-
-set pdk_magic $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
-
 proc snap {value} { return [format %.3f [expr {round($value * 200) / 200.0}]] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -97,12 +103,13 @@ proc via {cut lower upper x y} {
 
 # Magic does not write EXTBlock over rppd, so a small GDS cell carrying it is
 # read read-only and placed on every segment; Magic copies it unchanged.
+# The GDS has a 1 nm database unit and no timestamps.
 proc gds_record {type data} {
     return [binary format S [expr {[string length $data] + 4}]][binary format H4 $type]$data
 }
 
 proc write_box_gds {path cell layer box} {
-    set date [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
+    set date [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
     set name $cell
     if {[string length $name] % 2} { append name "\0" }
     lassign $box x1 y1 x2 y2
@@ -156,7 +163,7 @@ proc cell_for {kind w l} {
     return $def
 }
 
-# terminals of one unit: net, x, y offset from the row base, direction
+# nets of one unit, in the order of its ports
 proc unit_nets {name index dummy bulk} {
     global device
     lassign $device($name) kind w l count a b c d

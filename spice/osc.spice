@@ -2,7 +2,8 @@
 .subckt osc VDD VDDL VSS VREF IB1 IB2 SENS T0 T1 T2 T3 T4 T5 SELS SQ Q33 O
 
 * CFOA with Y tied to O; R2 and the Z clamps are inside
-xcfoa O X Z O IB1 VREF VDD VSS cfoa
+* clamp loop-break pins joined here
+xcfoa O X Z O IB1 VREF VDD VSS DU DU DL DL cfoa
 
 * R1 = rppd + Rx of the X stage (about 15 k at the flip current) = 100 k
 xr1 X CX VSS rppd w=0.5e-6 l=167e-6 b=0 m=1
