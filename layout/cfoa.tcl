@@ -189,6 +189,11 @@ load cfoa
 catch {cellname delete (UNNAMED)}
 cellname writeable cfoa true
 
+# Gates leave their row upwards and sources, drains and ties downwards, on
+# Metal2, each to a Metal3 track of its net in the channel beside the row. The
+# two directions use separate halves of a channel, so their stubs never meet.
+# Nets in more than one channel are joined by a Metal4 spine.
+
 # first pass: units along each row, terminals relative to the row base
 set row_count [llength $rows]
 set widest 0
