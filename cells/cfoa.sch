@@ -58,7 +58,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l22 lab=PB}
 C {lab_pin.sym} 20 330 0 0 {name=l23 lab=N1}
 C {lab_pin.sym} 20 300 0 0 {name=l24 lab=VDD}
 T {1 uA; no room for a cascode with N1 near 2.85 V at ss_cold} 0 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=M6 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=M6 l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=l25 lab=N1}
 C {lab_pin.sym} 180 300 0 0 {name=l26 lab=N1}
 C {lab_pin.sym} 220 330 0 0 {name=l27 lab=Y}
@@ -76,12 +76,12 @@ C {lab_pin.sym} 580 300 0 0 {name=l34 lab=IB}
 C {lab_pin.sym} 620 330 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 300 0 0 {name=l36 lab=VSS}
 T {1 uA; N2 is only about 0.2 V at the window bottom} 600 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M3 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M3 l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l37 lab=D3}
 C {lab_pin.sym} 780 300 0 0 {name=l38 lab=N1}
 C {lab_pin.sym} 820 330 0 0 {name=l39 lab=X}
 C {lab_pin.sym} 820 300 0 0 {name=l40 lab=VSS}
-T {X pull-up, 1 uA quiescent} 800 350 0 0 0.15 0.15 {}
+T {X pull-up, 1 uA quiescent; 32 um2 against the Y to X offset, W/L 8 for the top of the window} 800 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 300 0 0 {name=M4 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l41 lab=X}
 C {lab_pin.sym} 980 300 0 0 {name=l42 lab=N2}
@@ -108,18 +108,18 @@ C {lab_pin.sym} 380 600 0 0 {name=l1009 lab=VC3}
 C {lab_pin.sym} 420 630 0 0 {name=l1010 lab=G3}
 C {lab_pin.sym} 420 600 0 0 {name=l1011 lab=VDD}
 T {wide: D3 about VDD - 0.6 V} 400 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MKC3 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MKC3 l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l1012 lab=G3}
 C {lab_pin.sym} 580 600 0 0 {name=l1013 lab=IB}
 C {lab_pin.sym} 620 630 0 0 {name=l1014 lab=VSS}
 C {lab_pin.sym} 620 600 0 0 {name=l1015 lab=VSS}
 T {0.25 uA through MC3} 600 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MKZ3 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MKZ3 l=8u w=8.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l1016 lab=Z}
 C {lab_pin.sym} 780 600 0 0 {name=l1017 lab=IB}
 C {lab_pin.sym} 820 630 0 0 {name=l1018 lab=VSS}
 C {lab_pin.sym} 820 600 0 0 {name=l1019 lab=VSS}
-T {twin of MKC3: takes the 0.25 uA back out of Z} 800 650 0 0 0.15 0.15 {}
+T {twin of MKC3, 6 % wider: takes the 0.25 uA back out of Z and centres the duty cycle} 800 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 600 0 0 {name=MB3C l=12u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l1020 lab=VDD}
 C {lab_pin.sym} 980 600 0 0 {name=l1021 lab=VC3}
@@ -132,13 +132,13 @@ C {lab_pin.sym} 1180 600 0 0 {name=l1025 lab=IB}
 C {lab_pin.sym} 1220 630 0 0 {name=l1026 lab=VSS}
 C {lab_pin.sym} 1220 600 0 0 {name=l1027 lab=VSS}
 T {1 uA} 1200 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 750 0 0 {name=MN4D l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 750 0 0 {name=MN4D l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 720 0 0 {name=l1028 lab=D4}
 C {lab_pin.sym} -20 750 0 0 {name=l1029 lab=G4}
 C {lab_pin.sym} 20 780 0 0 {name=l1030 lab=VSS}
 C {lab_pin.sym} 20 750 0 0 {name=l1031 lab=VSS}
-T {W/L 0.5: Vov about 0.2 V at the flip current} 0 800 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 750 0 0 {name=MN4Z l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L 0.25: Vov about 0.3 V at the flip current} 0 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 750 0 0 {name=MN4Z l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 720 0 0 {name=l1032 lab=Z}
 C {lab_pin.sym} 180 750 0 0 {name=l1033 lab=G4}
 C {lab_pin.sym} 220 780 0 0 {name=l1034 lab=VSS}

@@ -10,20 +10,20 @@ set devices {
     MB4   n 8     2     1 PC   IB   VSS  VSS
     MB5   p 1     8     1 PC   PC   VDD  VDD
     MSN1  p 4     2     1 N1   PB   VDD  VDD
-    M6    n 2.5   1     2 N1   N1   Y    VSS
+    M6    n 8     2     2 N1   N1   Y    VSS
     M8    p 10    1     4 N2   N2   Y    Y
     MKN2  n 8     2     1 N2   IB   VSS  VSS
-    M3    n 2.5   1     2 D3   N1   X    VSS
+    M3    n 8     2     2 D3   N1   X    VSS
     M4    p 10    1     4 D4   N2   X    X
     MP3D  p 2     8     2 D3   G3   VDD  VDD
     MP3Z  p 2     8     2 Z    G3   VDD  VDD
     MC3   p 10    1     1 G3   VC3  D3   VDD
-    MKC3  n 6     6     1 G3   IB   VSS  VSS
-    MKZ3  n 6     6     1 Z    IB   VSS  VSS
+    MKC3  n 8     8     1 G3   IB   VSS  VSS
+    MKZ3  n 8.5   8     1 Z    IB   VSS  VSS
     MB3C  p 2     12    1 VC3  VC3  VDD  VDD
     MKB3  n 8     2     1 VC3  IB   VSS  VSS
-    MN4D  n 2     8     2 D4   G4   VSS  VSS
-    MN4Z  n 2     8     2 Z    G4   VSS  VSS
+    MN4D  n 2     16    2 D4   G4   VSS  VSS
+    MN4Z  n 2     16    2 Z    G4   VSS  VSS
     MC4   n 10    1     1 G4   VC4  D4   VSS
     MSC4  p 4     8     1 G4   PB   VDD  VDD
     MSZ4  p 4     8     1 Z    PB   VDD  VDD
@@ -66,10 +66,10 @@ set devices {
 set rows {
     {n {VSS ~MB1 MB1 MB2 MB2 MB1 MB1 MB2 MB2 MB1 ~MB1}
        {VSS ~MKN2O MKN2O MKN2O MKN2O MKN2O ~MKN2O} {VSS MB4 MKN2}}
-    {n {VSS ~MN4D MN4D MN4Z MN4Z MN4D ~MN4D} {VSS MKC3 MKZ3 MKB3 MC4}}
+    {n {VSS ~MN4D MN4D MN4Z MN4Z MN4D ~MN4D}}
     {n {VSS ~M3 M3 M6 M6 M3 ~M3} {VSS ~M3R M3R M3C M3C M3R ~M3R}
        {VSS M2C M6O ~M3O M3O M3O ~M3O} {VSS MKGH MKDU}}
-    {n {VSS ~MKLD MKLD MKL MKL MKLD ~MKLD} {VSS MB4C}}
+    {n {VSS ~MKLD MKLD MKL MKL MKLD ~MKLD} {VSS MB4C MKC3 MKZ3 MKB3 MC4}}
     {p {X ~M4 M4 M4} {Y M8 M8 M8 M8} {X M4 M4 ~M4}
        {AO ~M1O M1O M5O M5O M1O ~M1O} {BO ~M8O M8O M8O ~M8O} {O ~M4O M4O M4O M4O ~M4O}}
     {p {VDD ~MP3D MP3D MP3Z MP3Z MP3D ~MP3D MC3 ~M1R M1R M1C M1C M1R ~M1R}}
@@ -328,7 +328,14 @@ proc pack {entries} {
     foreach net [lsort -unique [lmap e $entries {lindex $e 0}]] {
         set xs [lmap e $entries {if {[lindex $e 0] ne $net} continue; lindex $e 1}]
         if {[info exists spine_x($net)]} { lappend xs $spine_x($net) }
-        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        set left [tcl::mathfunc::min {*}$xs]
+        set right [tcl::mathfunc::max {*}$xs]
+        # a lone via gets a short track around it, for the Metal3 minimum area
+        if {$right - $left < 0.3} {
+            set left [expr {$left - 0.15}]
+            set right [expr {$right + 0.15}]
+        }
+        lappend spans [list $net $left $right]
     }
     set ends {}
     set result {}
