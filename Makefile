@@ -8,7 +8,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists logic sim signoff test check clean rules
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -40,6 +40,7 @@ test:
 # the README's test command: the project's tests, then the whole sign-off
 check: all
 	tclsh tests/run.tcl
+	signoff run signoff/cfoa.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # calibration logic: Verilator model for d_cosim, testbench, reset test, d_cosim smoke test
@@ -94,3 +95,22 @@ CROSSING_BENCHES := window clamp duty loop start fv trim
 crossings: all
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 		--out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# the CFOA core drawn in Magic; the GDS carries EXTBlock over the rppd segments
+.PHONY: layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/cfoa.gds
+
+build/layout/cfoa.gds: layout/cfoa.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cfoa.tcl > magic.log 2>&1 \
+		|| { cat magic.log; exit 1; }
+	@grep -q '^cfoa: ' build/layout/magic.log || { cat build/layout/magic.log; echo "make layout: the script stopped"; exit 1; }
+	@grep '^cfoa: ' build/layout/magic.log
+
+# the datasheet's picture of the drawn core
+.PHONY: layout-plot
+layout-plot: build/layout/cfoa.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/cfoa.gds doc/plots/cfoa_layout.png
