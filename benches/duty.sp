@@ -8,7 +8,7 @@ Helka generator: duty cycle at 5 pF, mid code, untrimmed
 .control
 save v(SQ) v(O)
 * from rest with the supplies on: the generator's operating point does not converge at -40 C
-tran 2n 12u 0 4n uic
+tran 2n 12u 0 6n uic
 set wr_singlescale
 wrdata duty_wave.txt v(SQ) v(O)
 .endc

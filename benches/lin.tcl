@@ -24,11 +24,18 @@ proc lin::figures {picofarads periods} {
         intercept_ns [expr {1e9 * [dict get $fit intercept]}]]
 }
 
+# The reference at a trim code. The search's runs share one transient at the step of the
+# target period, so each code after the first starts from the last one's state.
+proc lin::reference_period {code} {
+    variable target
+    return [oscsim::carried_period [list code $code sels 0] $target [expr {$target / 400.0}] 2 1]
+}
+
 proc lin::main {} {
     variable target
     variable sensors
     oscsim::start lin "code=32 sels=0 csens=10p"
-    set found [search::trim oscsim::reference_period $target]
+    set found [search::nearest lin::reference_period $target]
     set code [dict get $found code]
     measure::figure trim_code $code
     measure::figure ref_period_ns [expr {1e9 * [dict get $found period]}]
@@ -36,7 +43,7 @@ proc lin::main {} {
     set periods {}
     foreach picofarads $sensors {
         set expected [expr {$target * ($picofarads + 1.5) / 11.5}]
-        set period [oscsim::period [list code $code sels 1 csens ${picofarads}p] $expected]
+        set period [oscsim::period [list code $code sels 1 csens ${picofarads}p] $expected 2 1]
         measure::figure period_${picofarads}pf_ns [expr {1e9 * $period}]
         lappend periods $period
     }

@@ -133,10 +133,13 @@ proc trim::figures {periods} {
         up_pct [expr {100.0 * ([lindex $periods 63] - $mid) / $mid}]]
 }
 
-# Two settling and two measured periods a code, since each run starts from rest; the first run,
-# at the mid code, sets the scale
+# All codes run in one transient, each from the last one's state, at the maximum step of
+# the 470 kHz target that the searches use. The first run, at the mid code, starts from rest
+# and sets the scale. A settled period repeats to 1e-5, so one period a code is measured.
 proc trim::periods_of {codes r3_values} {
-    set first [oscsim::period [list code 32 sels 0] [expr {1.0 / 470e3}] 2 2]
+    set target [expr {1.0 / 470e3}]
+    set step [expr {$target / 400.0}]
+    set first [oscsim::carried_period [list code 32 sels 0] $target $step 2 1]
     set mid [parallel 100e3 [lindex $r3_values 32]]
     set periods {}
     foreach code $codes {
@@ -144,7 +147,7 @@ proc trim::periods_of {codes r3_values} {
             set period $first
         } else {
             set expected [expr {$first * [parallel 100e3 [lindex $r3_values $code]] / $mid}]
-            set period [oscsim::period [list code $code] $expected 2 2]
+            set period [oscsim::carried_period [list code $code] $expected $step 2 1]
         }
         puts [format "period_%02d_ns = %.6g" $code [expr {1e9 * $period}]]
         lappend periods $period

@@ -7,6 +7,13 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval oscsim {
     variable channel ""
     variable count 0
+    variable held 0
+    variable held_step 0.0
+    variable reached 0.0
+    variable last_rise 0.0
+    variable last_period 0.0
+    variable levels [dict create]
+    variable ramped [dict create]
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
@@ -55,8 +62,9 @@ proc oscsim::start {name parameters {lines {}}} {
     command "save sq"
 }
 
-# Sends one line and returns what ngspice printed for it; an error line stops the bench
-proc oscsim::command {line} {
+# Sends one line and returns what ngspice printed for it; an error line stops the bench.
+# With paused set, the notice of a transient stopped by a breakpoint is expected.
+proc oscsim::command {line {paused 0}} {
     variable channel
     variable count
     incr count
@@ -71,7 +79,8 @@ proc oscsim::command {line} {
         if {[string match "*$marker*" $text] && ![string match "*echo $marker*" $text]} {
             break
         }
-        if {[regexp {(?i)^\s*(error|fatal)|simulation interrupted|timestep too small} $text]} {
+        if {[regexp {(?i)^\s*(error|fatal)|timestep too small} $text]
+                || (!$paused && [regexp {(?i)simulation interrupted} $text])} {
             error "oscsim: ngspice: $text (during: $line)"
         }
         lappend output $text
@@ -90,10 +99,10 @@ proc oscsim::apply {settings} {
                     error "oscsim: code $value is not 0 to 63"
                 }
                 for {set bit 0} {$bit < 6} {incr bit} {
-                    command "alter vt$bit dc=[expr {$logic * (($value >> $bit) & 1)}]"
+                    drive vt$bit [expr {$logic * (($value >> $bit) & 1)}]
                 }
             }
-            sels { command "alter vsels dc=[expr {$logic * $value}]" }
+            sels { drive vsels [expr {$logic * $value}] }
             vdd { command "alter vdd dc=$value" }
             csens { command "alter c.xsensor.csens capacitance=$value" }
             default { error "oscsim: no setting $name" }
@@ -101,8 +110,36 @@ proc oscsim::apply {settings} {
     }
 }
 
+# Sets a code or select line. In a held transient the new level comes as a 10 ns ramp: a step
+# altered into a paused transient has no breakpoint, and the solver stopped on it at the sensor
+# pad's diode. A line that has ramped stays a PWL source, so later levels go in as flat PWL.
+proc oscsim::drive {source level} {
+    variable held
+    variable reached
+    variable levels
+    variable ramped
+    if {$held} {
+        if {![dict exists $levels $source]} {
+            error "oscsim: no level of $source to ramp from"
+        }
+        set old [dict get $levels $source]
+        if {$old != $level} {
+            set begin [format %.9g [expr {$reached + 10e-9}]]
+            set end [format %.9g [expr {$reached + 20e-9}]]
+            command "alter @$source\[pwl\] = \[ 0 $old $begin $old $end $level \]"
+            dict set ramped $source 1
+        }
+    } elseif {[dict exists $ramped $source]} {
+        command "alter @$source\[pwl\] = \[ 0 $level 1 $level \]"
+    } else {
+        command "alter $source dc=$level"
+    }
+    dict set levels $source $level
+}
+
 # Period of SQ after apply: settle periods, then the mean of count measured ones
 proc oscsim::period {settings expected_s {settle 3} {count 3}} {
+    release
     apply $settings
     # A search's trial codes and the slow corners can run up to 1.6 times the expected period,
     # so a run short of rises is made once more, twice as long. The last rises are measured.
@@ -129,8 +166,124 @@ proc oscsim::run_period {expected_s settle count length} {
     return [mean_period $times $square [expr {$env(SIGNOFF_VDDL) / 2.0}] [expr {$settle * $expected_s}] $count]
 }
 
+# Period of SQ in one long transient that goes on from the state the last run left. The
+# transient is stopped at the end of each run, the settings are altered, and it is resumed.
+# The first run starts from rest and waits rest_settle periods, as period does. After a
+# change the period in progress is a mix of both settings and the next one is still up to
+# 0.06 % off, so we skip change_settle rises before measuring. Every run of a held transient
+# has the maximum step of the first, step_s.
+proc oscsim::carried_period {settings expected_s step_s rest_settle count {change_settle 2}} {
+    variable held
+    variable held_step
+    variable reached
+    if {$held && $step_s != $held_step} {
+        release
+    }
+    apply $settings
+    set level [expr {$::env(SIGNOFF_VDDL) / 2.0}]
+    set start $reached
+    if {$held} {
+        # the period in progress ends about a period after the last rise, then come the rest
+        variable last_rise
+        variable last_period
+        set first [expr {$last_rise + max($last_period, $expected_s)}]
+        set until [expr {$first + ($change_settle + $count - 0.8) * $expected_s}]
+        set length [expr {($change_settle + $count + 0.5) * $expected_s}]
+    } else {
+        set length [expr {($rest_settle + $count + 1.5) * $expected_s}]
+        set until $length
+    }
+    set changed $held
+    lassign [advance $until $step_s $expected_s] times square
+
+    # a run short of rises goes on, a quarter period at a time, to twice its length
+    while {1} {
+        if {$changed} {
+            set failed [catch {
+                set settled [rise_after $times $square $level $start $change_settle]
+                mean_period $times $square $level $settled $count
+            } period]
+        } else {
+            set failed [catch {
+                mean_period $times $square $level [expr {$rest_settle * $expected_s}] $count
+            } period]
+        }
+        if {!$failed} {
+            variable last_rise
+            variable last_period
+            set last_rise [lindex [measure::crossings $times $square $level rise] end]
+            set last_period $period
+            return $period
+        }
+        if {![string match "*rises after*" $period] || $reached >= $start + 2.0 * $length} {
+            error $period
+        }
+        set until [expr {min($reached + 0.25 * $expected_s, $start + 2.0 * $length)}]
+        lassign [advance $until $step_s $expected_s] times square
+    }
+}
+
+# Time of the number'th rise after start
+proc oscsim::rise_after {times values level start number} {
+    set rises {}
+    foreach rise [measure::crossings $times $values $level rise] {
+        if {$rise > $start} {
+            lappend rises $rise
+        }
+    }
+    if {$number < 1 || [llength $rises] < $number} {
+        error "oscsim: [llength $rises] rises after [format %.3g $start] s, need $number"
+    }
+    return [lindex $rises [expr {$number - 1}]]
+}
+
+# Runs the held transient on to until, starting it from rest if none is held; returns the wave
+proc oscsim::advance {until step_s expected_s} {
+    variable held
+    variable held_step
+    variable reached
+    command "stop when time > $until"
+    if {$held} {
+        command resume 1
+    } else {
+        # from rest with the supplies on, as in run_period; the stop time is only a bound
+        command "tran $step_s [expr {2000 * $expected_s}] 0 $step_s uic" 1
+        set held 1
+        set held_step $step_s
+    }
+    command "delete all"
+    set file [file join $::env(SIGNOFF_DIR) period.txt]
+    file delete $file
+    command "wrdata $file v(sq)"
+    set wave [measure::read_columns $file]
+    set reached [lindex $wave 0 end]
+    if {$reached < $until} {
+        error "oscsim: the held transient ended at $reached s, short of $until s"
+    }
+    return $wave
+}
+
+# Ends a held transient, so that the next run starts from rest
+proc oscsim::release {} {
+    variable held
+    variable reached
+    if {$held} {
+        command "destroy all"
+        set held 0
+        set reached 0.0
+    }
+}
+
 proc oscsim::stop {} {
     variable channel
+    variable held
+    variable reached
+    variable levels
+    variable ramped
+    set held 0
+    set reached 0.0
+    set levels [dict create]
+    set ramped [dict create]
     if {$channel ne ""} {
         puts $channel "quit"
         catch {close $channel}

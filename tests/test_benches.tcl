@@ -92,6 +92,41 @@ check "search stops at the top code" {[dict get [search::trim [list model_period
 check "search stops at code 0" {[dict get [search::trim [list model_period 2.0] 2.1277e-6] code] == 0}
 check_error "search on a dead generator" {search::trim [list apply {{code} {return ""}}] 2e-6} "*gave no period*"
 
+# nearest-code search: the same code as the successive approximation, from either side
+proc counted_period {offset code} {
+    global search_runs
+    incr search_runs
+    return [model_period $offset $code]
+}
+foreach offset {0.5 0.85 0.95 1.0 1.05 1.2 1.3 2.0} {
+    set target 2.1277e-6
+    set search_runs 0
+    set found [search::nearest [list counted_period $offset] $target]
+    set runs $search_runs
+    check "nearest search agrees with the approximation at offset $offset" \
+        {[dict get $found code] == [dict get [search::trim [list model_period $offset] $target] code]}
+    check "nearest search within five runs at offset $offset" {$runs <= 5}
+}
+foreach start {0 63} {
+    check "nearest search from code $start" \
+        {[dict get [search::nearest [list model_period 1.0] 2.1277e-6 6 $start] code] == 28}
+}
+# period exactly halfway between codes 27 and 28: the lower code is kept, as in trim
+set halfway [expr {([model_period 1.0 27] + [model_period 1.0 28]) / 2.0}]
+check "nearest search keeps the lower code on a tie" {[dict get [search::nearest [list model_period 1.0] $halfway] code] == 27}
+check_error "nearest search on a dead generator" {search::nearest [list apply {{code} {return ""}}] 2e-6} "*gave no period*"
+check_error "nearest search on a garbled period" {search::nearest [list apply {{code} {return "1.2e-6 us"}}] 2e-6} "*gave no period*"
+check_error "nearest search without a target" {search::nearest [list model_period 1.0] 0} "*must be positive*"
+check_error "nearest search from outside the codes" {search::nearest [list model_period 1.0] 2e-6 6 64} "*outside 0 to 63*"
+check_error "nearest search on a falling period" {search::nearest [list apply {{code} {expr {3e-6 - 1e-8 * $code}}}] 2.5e-6} "*fall*"
+
+# rises after a change in a held transient
+lassign [test_square 2e-6 0.7e-6 8] times values
+check "second rise after 3 us" {[near [oscsim::rise_after $times $values 0.6 3e-6 2] 6.006e-6 1e-9]}
+check "a rise at the start time is not after it" {[near [oscsim::rise_after $times $values 0.6 4.006e-6 1] 6.006e-6 1e-9]}
+check_error "rises past the record" {oscsim::rise_after $times $values 0.6 13e-6 2} "*rises after*"
+check_error "no rise asked for" {oscsim::rise_after $times $values 0.6 0 0} "*need 0*"
+
 # linearity: periods on a line with one point 1 ns off
 set pf {5 10 20 50}
 set line {}
@@ -171,3 +206,43 @@ check "drift picks the larger, cold first" {[near [tempco::drift_pct 2e-6 {1.98e
 check "drift picks the larger, hot first" {[near [tempco::drift_pct 2e-6 {2.05e-6 1.98e-6}] 2.5 1e-9]}
 check "a shorter period counts as drift" {[near [tempco::drift_pct 2e-6 {1.9e-6 2.01e-6}] 5.0 1e-9]}
 check_error "drift with no points" {tempco::drift_pct 2e-6 {}} "*no temperature*"
+
+# code lines: plain DC from rest, a 10 ns ramp in a held transient, flat PWL after a ramp
+rename oscsim::command oscsim::command_of_ngspice
+proc oscsim::command {line {paused 0}} {
+    lappend ::sent $line
+    return {}
+}
+set env(SIGNOFF_VDDL) 1.2
+set sent {}
+oscsim::apply {code 1 sels 0}
+check "code from rest as DC" {[lindex $sent 0] eq "alter vt0 dc=1.2" && [lindex $sent 6] eq "alter vsels dc=0.0"}
+set oscsim::held 1
+set oscsim::reached 1e-6
+set sent {}
+oscsim::apply {code 2}
+check "held code change ramps only the lines that move" {[llength $sent] == 2}
+check "ramp after the pause" {[lindex $sent 0] eq "alter @vt0\[pwl\] = \[ 0 1.2 1.01e-06 1.2 1.02e-06 0.0 \]"}
+oscsim::release
+set sent {}
+oscsim::apply {code 2}
+check "a ramped line stays PWL" {[lindex $sent 0] eq "alter @vt0\[pwl\] = \[ 0 0.0 1 0.0 \]" && [lindex $sent 2] eq "alter vt2 dc=0.0"}
+set sent {}
+set oscsim::held 1
+check_error "ramp without a known level" {oscsim::drive vt9 1.2} "*no level*"
+# a run from rest ends the held transient before it sets the lines
+set oscsim::held 1
+set oscsim::reached 1e-6
+dict set oscsim::levels vsels 0.0
+set sent {}
+rename oscsim::run_period oscsim::run_period_of_ngspice
+proc oscsim::run_period {args} {
+    return 2e-6
+}
+oscsim::period {sels 1} 2e-6
+check "a run from rest releases first" {[lindex $sent 0] eq "destroy all" && [lindex $sent 1] eq "alter vsels dc=1.2"}
+rename oscsim::run_period {}
+rename oscsim::run_period_of_ngspice oscsim::run_period
+oscsim::stop
+rename oscsim::command {}
+rename oscsim::command_of_ngspice oscsim::command
