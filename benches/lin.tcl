@@ -31,6 +31,10 @@ proc lin::reference_period {code} {
     return [oscsim::carried_period [list code $code sels 0] $target [expr {$target / 400.0}] 2 1]
 }
 
+proc lin::ten_first {a b} {
+    return [expr {($b == 10) - ($a == 10)}]
+}
+
 proc lin::main {} {
     variable target
     variable sensors
@@ -40,14 +44,27 @@ proc lin::main {} {
     measure::figure trim_code $code
     measure::figure ref_period_ns [expr {1e9 * [dict get $found period]}]
 
+    # 10 pF runs at the reference's period, so it goes on in the search's transient. The
+    # others start from rest at their own step.
+    set measured [dict create]
+    foreach picofarads [lsort -command lin::ten_first $sensors] {
+        set expected [expr {$target * ($picofarads + 1.5) / 11.5}]
+        set settings [list code $code sels 1 csens ${picofarads}p]
+        if {$picofarads == 10} {
+            set period [oscsim::carried_period $settings $expected [expr {$target / 400.0}] 2 1]
+        } else {
+            set period [oscsim::period $settings $expected 2 1]
+        }
+        dict set measured $picofarads $period
+    }
+    oscsim::stop
+
     set periods {}
     foreach picofarads $sensors {
-        set expected [expr {$target * ($picofarads + 1.5) / 11.5}]
-        set period [oscsim::period [list code $code sels 1 csens ${picofarads}p] $expected 2 1]
+        set period [dict get $measured $picofarads]
         measure::figure period_${picofarads}pf_ns [expr {1e9 * $period}]
         lappend periods $period
     }
-    oscsim::stop
     dict for {name value} [figures $sensors $periods] {
         measure::figure $name $value
     }

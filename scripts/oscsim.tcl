@@ -110,9 +110,9 @@ proc oscsim::apply {settings} {
     }
 }
 
-# Sets a code or select line. In a held transient the new level comes as a 10 ns ramp: a step
-# altered into a paused transient has no breakpoint, and the solver stopped on it at the sensor
-# pad's diode. A line that has ramped stays a PWL source, so later levels go in as flat PWL.
+# Sets a code or select line. In a held transient the new level comes as a 10 ns ramp, because a
+# step altered into a paused transient has no breakpoint and the solver stopped on it at the
+# sensor pad's diode. A line that has ramped stays a PWL source, and later levels go in as flat PWL.
 proc oscsim::drive {source level} {
     variable held
     variable reached
@@ -171,7 +171,7 @@ proc oscsim::run_period {expected_s settle count length} {
 # The first run starts from rest and waits rest_settle periods, as period does. After a
 # change the period in progress is a mix of both settings and the next one is still up to
 # 0.06 % off, so we skip change_settle rises before measuring. Every run of a held transient
-# has the maximum step of the first, step_s.
+# has the maximum step of the first, and a run at another step_s starts again from rest.
 proc oscsim::carried_period {settings expected_s step_s rest_settle count {change_settle 2}} {
     variable held
     variable held_step
@@ -251,7 +251,9 @@ proc oscsim::advance {until step_s expected_s} {
         set held 1
         set held_step $step_s
     }
+    # delete all drops the save list too, and a later run from rest would keep every node
     command "delete all"
+    command "save sq"
     set file [file join $::env(SIGNOFF_DIR) period.txt]
     file delete $file
     command "wrdata $file v(sq)"
