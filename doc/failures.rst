@@ -132,6 +132,55 @@ Operating point after a temperature change
   Changing the temperature inside one session left the -40 C operating point unsolved. The
   temperature bench starts a session for each temperature.
 
+Slow generator command benches
+  At tt the lin bench took 8.6 to 10.3 minutes, trim 7.2 minutes and a duty run 68 s, on a machine
+  shared with other runs (the CPU time was the same). Every transient started from rest and waited
+  two or three expected periods, although the generator is periodic from its third rise, and then
+  averaged two or three periods that repeat to 1e-5. The runs of lin's search and trim's eight codes
+  now go on in one transient. It is stopped at the end of each run, the code is altered, and it is
+  resumed at the same maximum step (1/400 of 2.128 us). The period in progress at a change mixes
+  both codes, and the first whole period after a change from code 32 to 0 was still 0.06 % long, so
+  two rises are skipped and the third period is measured. A code altered as a step into the paused
+  transient stopped the solver at the sensor pad's ESD diode, so the code lines now ramp over 10 ns.
+  The search in lin closes in on the target from the mid code, guessing each next code from ln
+  period against the code. It ends on the same code as the successive approximation, at tt after
+  three runs (codes 32, 23 and 24) where that takes six. The 10 pF sensor has the reference's period
+  and goes on in the same transient. The other sensors still start from rest, with two settling
+  periods and one measured.
+
+  The duty bench keeps its 12 us, which at ss_hot (2.80 us at the mid code and 10 pF, 21 % slower
+  than tt) just holds the five rises after 3 us. It now runs at a 6 ns maximum step instead of
+  4 ns, which moved the 5 pF period by 0.02 % and the duty by 0.001 points. At 10 ns the fall time
+  moved by 0.4 ns, so we stopped at 6 ns.
+
+  ======================  ==========  ==========
+  Figure at tt            Before      After
+  ======================  ==========  ==========
+  lin run                 8.6 min     2.8 min
+  trim_code (lin)         23          23
+  lin_err_pct             0.46910     0.46895
+  intercept_ns            582.14      582.13
+  period_5pf_ns           1332.29     1332.29
+  period_10pf_ns          2169.82     2169.83
+  period_50pf_ns          8443.72     8443.80
+  trim run                7.2 min     4.0 min
+  step_max_pct            1.0205      1.0208
+  step_min_pct            0.7961      0.7979
+  down_pct                26.940      26.947
+  up_pct                  29.364      29.393
+  period_63_ns            3001.8      3002.5
+  duty run                68 s        55 s
+  duty_pct                49.753      49.752
+  edge_rise_ns            127.88      127.88
+  edge_fall_ns            149.74      149.78
+  ======================  ==========  ==========
+
+  Code 63 reads 0.023 % longer because it now runs at the search's step of 5.3 ns instead of
+  7.6 ns, which moves up_pct by 0.03 points. At ss_hot trim took 4.7 minutes against 6.6, with
+  its figures within 0.04 points, and lin 3.2 minutes against 7.8, on the same code (3) and with
+  lin_err_pct at 0.73773 against 0.73780. This is over the 0.5 % of period_lin in both versions,
+  so the miss is not the bench change.
+
 Converter
 ---------
 
