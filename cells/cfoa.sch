@@ -174,14 +174,10 @@ C {lab_pin.sym} 1180 750 0 0 {name=l1053 lab=PB}
 C {lab_pin.sym} 1220 780 0 0 {name=l1054 lab=VC4}
 C {lab_pin.sym} 1220 750 0 0 {name=l1055 lab=VDD}
 T {1 uA} 1200 800 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=CB3 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 570 0 0 {name=l2001 lab=G3}
-C {lab_pin.sym} 1400 630 0 0 {name=l2002 lab=D3}
-T {D3 steps onto G3 at a flip, else G3 moves only by the 0.25 uA bias and the edges slow} 1420 600 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 750 0 0 {name=CB4 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 750 0 0 {name=CB4 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 720 0 0 {name=l2003 lab=G4}
 C {lab_pin.sym} 1400 780 0 0 {name=l2004 lab=D4}
-T {as CB3, for G4} 1420 750 0 0 0.15 0.15 {}
+T {D4 steps onto G4 at a flip, else G4 moves only by the 0.25 uA bias and the edges slow} 1420 750 0 0 0.15 0.15 {}
 
 T {window references: VH = VREF + VZ, VL = VREF - VZ, VZ = (2 uA - 0.1 uA) x 166 k} 0 820 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MSH1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

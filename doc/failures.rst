@@ -74,6 +74,17 @@ Duty spread of the flipped Z mirrors
   are charged by the bias alone when the mirror current rises, which is why each size step costs
   edge time.
 
+Period linearity lost to the flipped Z mirrors
+  The flipped mirrors charge their gates from the 0.25 uA bias alone when the X-stage current
+  rises, so each flip waits for G4 (and G3) to slew. The delay then grows with the sensor
+  capacitance: period_lin read 0.47 % at tt and 0.74 % at ss_hot on the schematic (0.25 and
+  0.35 % with the old mirrors), and 0.94 % at tt with the first drawn core, whose wiring put
+  about 70 fF on Z and on G4. A 13 x 13 um cap_cmim from D4 to G4 (CB4) carries the step of the
+  X-stage drain onto the gate and, in hand runs on the schematic at code 32, brought the period
+  linearity at tt from 0.41 to 0.36 % and balanced the edges. Its twin on the PMOS side (CB3)
+  made ngspice stop at the first time point of the duty bench at ss_cold, from rest, at every
+  size tried (9, 12 and 17 um squares), so only CB4 went in.
+
 VZ that followed the resistor corners
   VZ is IREF's copy times an rppd, so it moves with the rppd corner and reads 0.327 V at ff_cold
   and 0.348 V at tt against 0.35 to 0.40 V. A cut that forced VREF across a 577 kohm rppd with an
