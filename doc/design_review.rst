@@ -102,3 +102,167 @@ Findings
        flip, not from the clamp current.
      - Row ``review_clamp_tempco`` of ``tempco`` at tt, in Results of the project
        overview.
+
+Review of the first whole circuit
+---------------------------------
+
+The circuit as first built (every leaf, the benches and the list of open rows) was read again
+together with one clean-clone CI run. Its findings are R10 to R14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and what it gave
+   * - R10
+     - The NMOS Z mirror must keep D4 below X - 0.1 V at the bottom of the window, which forces
+       it into weak inversion. Its gain error moves a flip threshold one for one, and duty at 5 pF
+       spread 46.98 to 52.80 % (mean +- 3 sigma of 20 samples).
+     - blocks duty_5pf
+     - Both Z mirrors now run in strong inversion with their input drains held near the rails by
+       common-gate devices (MC3, MC4) that carry a 0.25 uA bias, and twins of the bias sources
+       take that current back out of Z. See the review of this change below (M1 to M4).
+     - ``duty`` with 20 samples at every corner: RESULT_DUTY
+   * - R11
+     - ngspice stops with "timestep too small" at a generator flip in ``start`` at tt, ss_cold and
+       ff_cold, and in ``cal`` at ff_cold.
+     - blocks start_osc, start_cm, ref_freq
+     - Not found. With ngspice's debug output every retry at the stop holds a NaN solution, which
+       no smaller step recovers, and the node named in the message is only the first in ngspice's
+       order. Nine circuit and solver changes (listed in the design failures) each moved the stop
+       to another switching event. The rows stay open.
+     - ``start`` at every corner: RESULT_R11
+   * - R12
+     - The flipped-voltage-follower clamps of Z are feedback amplifiers, and no bench showed
+       their stability.
+     - must be shown
+     - The clamps' gain nodes come out on pins (DU to DUG, DL to DLG), which the osc level joins,
+       and the ``clamp`` bench breaks each loop there.
+     - Rows ``clamp_pm_*`` at every corner, each clamp holding 0.5 uA and at the 7 uA peak:
+       RESULT_CLAMP
+   * - R13
+     - Edges take about 200 ns against the 60 ns budget of R4, and the supply and temperature
+       rows live with it.
+     - margin of vdd_shift and review_clamp_tempco
+     - The ``duty`` bench prints the 10 to 90 % rise and fall times of O, rows
+       ``cfoa_edge_rise`` and ``cfoa_edge_fall`` at 200 ns at most. The VZ rows stay open, see
+       the pending list.
+     - RESULT_EDGE
+   * - R14
+     - ``lin`` takes 7 to 8 minutes a run and ``trim`` 5 minutes (9 runs), over the plan's
+       3 minutes, and the extracted core will cost more.
+     - CI target
+     - Each code of ``trim`` and the search of ``lin`` now run on in one held transient with the
+       code lines ramped over 10 ns, one period is measured a code, and ``lin`` closes in on its
+       code from the mid code. At tt ``lin`` went from 8.6 to 2.8 minutes and ``trim`` from 7.2 to
+       4.0 minutes, with every period within 0.03 %. ``duty`` runs at a 6 ns maximum step
+       (68 to 55 s).
+     - CI's run time, in the project overview.
+
+Review of the Z mirror change
+-----------------------------
+
+The change for R10 was given, before any simulation of it, to a reviewer who had only the
+specification, the plan and the proposed netlist. The reviewer worked cases by hand and with DC and
+AC runs of single devices and small pieces at the four corners, and simulated neither the changed
+core nor the generator. The first proposal put the common-gate devices in series with the mirror
+diodes. It was withdrawn, and the circuit that went in is the reviewer's own suggestion (M2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and what it gave
+   * - M1
+     - With MC4 and MC3 in series between the X-stage drains and the diodes, the X-stage current
+       has no way out of D4 (and into D3). The chains pass 0.075 to 36 nA (NMOS, D4 at 0.725 V)
+       and 0.15 to 96 nA (PMOS, D3 at 1.9 V) over the four corners instead of 1 to 7 uA, and that
+       state is the only operating point.
+     - blocks everything
+     - Proposal withdrawn.
+     - Single-chain DC runs at the four corners.
+   * - M2
+     - A cascode in the usual orientation keeps the diode's full Vgs in the path: D4 of at least
+       0.87 V at ss_cold against the 0.725 V allowed, and D3 of at most 1.16 V at ss_hot and
+       7 uA against the 1.875 V that M3 needs.
+     - blocks the window
+     - Flipped input: the mirror's input device takes its drain on D4 and its gate on G4, and MC4,
+       common-gate from D4 to G4, carries a small bias into G4. The PMOS side is its mirror
+       image. The bias reaches Z through the output device and is taken out again by a twin of
+       its source.
+     - ``window`` at every corner: RESULT_WINDOW
+   * - M3
+     - The proposal's 12 ns diode pole was optimistic: 19.5 ns at 1 uA (161 fF on 121 kohm).
+     - minor
+     - Edge times are printed and held at 200 ns at most (R13). G4 and G3 are charged by the
+       0.25 uA bias alone when the mirror current rises, so the edges did get slower.
+     - RESULT_EDGE
+   * - M4
+     - Mean +- 3 sigma inside 48 to 52 % at sigma 0.6 % leaves the mean only 0.2 % of room, and
+       other sources of spread are left about 0.35 % rms.
+     - risk to duty_5pf
+     - The X-stage twins M3 and M6 grew from 5 to 32 um2, the NMOS mirror to 64 um2, and the
+       twin that takes the PMOS side's bias out of Z is 6 % wider, which centres the mean at tt.
+     - ``duty`` with 20 samples at every corner: RESULT_DUTY
+
+Review of the boost capacitors
+------------------------------
+
+CB3 and CB4 (a cap_cmim from each X-stage drain to its mirror gate) were tried in hand runs on the
+extracted core before a reviewer saw them, and the review came after. The reviewer had the
+specification, the plan and the changed core, and ran transients of the generator on the
+schematic at tt, ss_cold and ff_cold, with and without the capacitors, and AC runs of the NMOS
+mirror alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and what it gave
+   * - B1
+     - With both capacitors at 12 um the mean duty rises by about 0.5 % at every corner (ff_cold
+       50.54 to 51.05 % at nominal), which would put mean + 3 sigma near 52.5 % there.
+     - blocks duty_5pf at ff_cold
+     - MKZ3 recentres the mean on the drawn core.
+     - ``duty`` with 20 samples at every corner: RESULT_DUTY
+   * - B2
+     - G4 carries twice the gate area of G3, yet both capacitors were 12 um squares. At a flip
+       X - D4 still falls to 45 to 61 mV, M4 leaves saturation, and the rise and fall edges end
+       40 ns apart.
+     - medium
+     - CB4 alone, 13 um square. CB3 went out, because it also made ngspice stop at the first time
+       point of the duty bench at ss_cold (see the design failures).
+     - RESULT_EDGE
+   * - B3
+     - The schematic had the capacitors before the layout did, so LVS of the core would fail.
+     - blocks the cfoa configuration
+     - CB4 is drawn beside the NMOS mirror.
+     - ``signoff run signoff/cfoa.toml``: RESULT_CFOA
+   * - B4
+     - The supply shift at 10 pF and a fixed code grows from 0.288 to 0.314 % (3.0 V side).
+     - minor
+     - None needed, the row is 0.5 %.
+     - ``vsup`` at tt: RESULT_VSUP
+   * - B5
+     - The bottom plate adds about 4 fF to substrate on D4, and a fast wire under it would couple
+       into D4.
+     - minor
+     - The bottom plate is on D4, the low-impedance side, and no other net runs under the
+       capacitor.
+     - Drawn core, ``layout/cfoa.tcl``.
+
+The reviewer found the MC4 loop better damped with the capacitor (an AC run of the mirror piece
+showed no peaking at 0.25 to 7.25 uA at tt and ss_cold), the gates well inside the rails, and no
+dead state at power-up, since the capacitor has no DC path.
