@@ -59,25 +59,27 @@ set devices {
     R2    r 0.5   40    23 Z   VREF
     CCU   c 6     6     1 Z    DU
     CCL   c 6     6     1 DL   Z
+    CB3   c 12    12    1 G3   D3
+    CB4   c 12    12    1 G4   D4
 }
 
 # Rows from the bottom, each a list of groups {bulk unit ...}. A PMOS group is
 # one n-well. ~NAME is a dummy of NAME's size with every terminal on the bulk.
+# A group of capacitors has no bulk (-), so it gets no tie, tap or well.
 set rows {
     {n {VSS ~MB1 MB1 MB2 MB2 MB1 MB1 MB2 MB2 MB1 ~MB1}
-       {VSS ~MKN2O MKN2O MKN2O MKN2O MKN2O ~MKN2O} {VSS MB4 MKN2}}
-    {n {VSS ~MN4D MN4D MN4Z MN4Z MN4D ~MN4D}}
-    {n {VSS ~M3 M3 M6 M6 M3 ~M3} {VSS ~M3R M3R M3C M3C M3R ~M3R}
-       {VSS M2C M6O ~M3O M3O M3O ~M3O} {VSS MKGH MKDU}}
-    {n {VSS ~MKLD MKLD MKL MKL MKLD ~MKLD} {VSS MB4C MKC3 MKZ3 MKB3 MC4}}
-    {p {X ~M4 M4 M4} {Y M8 M8 M8 M8} {X M4 M4 ~M4}
-       {AO ~M1O M1O M5O M5O M1O ~M1O} {BO ~M8O M8O M8O ~M8O} {O ~M4O M4O M4O M4O ~M4O}}
-    {p {VDD ~MP3D MP3D MP3Z MP3Z MP3D ~MP3D MC3 ~M1R M1R M1C M1C M1R ~M1R}}
-    {p {VDD MB3 MB3 MB5 MSN1 MSH1 MSH2 MSH3 MSH4 M4C MSAO MSAO MSN1O MB3C}}
-    {p {VDD MSC4 MSZ4 MSB4 MSGL MSDL}}
+       {VSS ~MKN2O MKN2O MKN2O MKN2O MKN2O ~MKN2O} {VSS MB4 MKB3 MB4C}}
+    {n {VSS ~MKLD MKLD MKL MKL MKLD ~MKLD} {VSS MKGH MKDU} {VSS M6O ~M3O M3O M3O ~M3O}}
     {r {VSS ~RZH RZH RZL RZL RZH RZH RZL RZL RZH RZH RZL RZL RZH RZH RZL RZL RZH ~RZH}
        {VSS R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 ~R2}}
-    {c {VSS CCU CCL}}
+    {n {VSS ~MN4D MN4D MN4Z MN4Z MN4D ~MN4D}}
+    {n {VSS ~M3 M3 M6 M6 M3 ~M3} {VSS MKN2 MC4 MKC3 MKZ3 M2C}
+       {VSS ~M3R M3R M3C M3C M3R ~M3R} {- CB4}}
+    {p {X ~M4 M4 M4} {Y M8 M8 M8 M8} {X M4 M4 ~M4}
+       {AO ~M1O M1O M5O M5O M1O ~M1O} {VDD MSC4 MSZ4}}
+    {p {VDD ~MP3D MP3D MP3Z MP3Z MP3D ~MP3D MC3 ~M1R M1R M1C M1C M1R ~M1R M4C MSN1} {- CB3}}
+    {p {VDD MSB4 MSGL MSDL} {- CCU CCL} {BO ~M8O M8O M8O ~M8O} {O ~M4O M4O M4O M4O ~M4O}}
+    {p {VDD MB3 MB3 MB5 MSH1 MSH2 MSH3 MSH4 MSAO MSAO MSN1O MB3C}}
 }
 
 set ports {Y X Z O IB VREF VDD VSS DU DUG DL DLG}
@@ -87,7 +89,7 @@ set tap_height 1.0
 set device_gap 1.0
 set group_gap 3.0
 set track_pitch 0.7
-set spine_pitch 1.0
+set spine_pitch 2.0
 proc snap {value} { return [format %.3f [expr {round($value * 200) / 200.0}]] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -207,7 +209,7 @@ for {set row 0} {$row < $row_count} {incr row} {
     foreach group [lrange [lindex $rows $row] 1 end] {
         set bulk [lindex $group 0]
         set start $x
-        if {$kind ne "c"} {
+        if {$bulk ne "-"} {
             lappend stubs($row) [list $bulk [expr {$x + 0.6}] [expr {$tap_height / 2.0}] down m2]
             set x [expr {$x + 1.5}]
         }
@@ -401,6 +403,7 @@ for {set row 0} {$row < $row_count} {incr row} {
     if {$kind eq "c"} { continue }
     foreach group $groups($row) {
         lassign $group bulk left right
+        if {$bulk eq "-"} { continue }
         if {$kind eq "p"} {
             rect nwell [expr {$left - 0.7}] [expr {$y0 - 0.7}] [expr {$right + 0.7}] [expr {$y0 + $row_height($row) + 0.2}]
             set diff hvnsd
