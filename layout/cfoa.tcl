@@ -73,12 +73,12 @@ set rows {
     {r {VSS ~RZH RZH RZL RZL RZH RZH RZL RZL RZH RZH RZL RZL RZH RZH RZL RZL RZH ~RZH}
        {VSS R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 ~R2}}
     {n {VSS ~MN4D MN4D MN4Z MN4Z MN4D ~MN4D}}
-    {n {VSS ~M3 M3 M6 M6 M3 ~M3} {VSS MKN2 MC4 MKC3 MKZ3 M2C}
-       {VSS ~M3R M3R M3C M3C M3R ~M3R} {- CB4}}
+    {n {VSS ~M3 M3 M6 M6 M3 ~M3} {VSS MKN2 MKC3 MKZ3 M2C MC4} {- CB4}
+       {VSS ~M3R M3R M3C M3C M3R ~M3R}}
     {p {X ~M4 M4 M4} {Y M8 M8 M8 M8} {X M4 M4 ~M4}
-       {AO ~M1O M1O M5O M5O M1O ~M1O} {VDD MSC4 MSZ4}}
-    {p {VDD ~MP3D MP3D MP3Z MP3Z MP3D ~MP3D MC3 ~M1R M1R M1C M1C M1R ~M1R M4C MSN1} {- CB3}}
-    {p {VDD MSB4 MSGL MSDL} {- CCU CCL} {BO ~M8O M8O M8O ~M8O} {O ~M4O M4O M4O M4O ~M4O}}
+       {AO ~M1O M1O M5O M5O M1O ~M1O} {- CCU CCL} {VDD MSZ4 MSC4}}
+    {p {- CB3} {VDD ~MP3D MP3D MP3Z MP3Z MP3D ~MP3D MC3 ~M1R M1R M1C M1C M1R ~M1R M4C MSN1}}
+    {p {VDD MSB4 MSGL MSDL} {BO ~M8O M8O M8O ~M8O} {O ~M4O M4O M4O M4O ~M4O}}
     {p {VDD MB3 MB3 MB5 MSH1 MSH2 MSH3 MSH4 MSAO MSAO MSN1O MB3C}}
 }
 
@@ -89,7 +89,8 @@ set tap_height 1.0
 set device_gap 1.0
 set group_gap 3.0
 set track_pitch 0.7
-set spine_pitch 2.0
+set fast_gap 0.5
+set spine_pitch 1.5
 proc snap {value} { return [format %.3f [expr {round($value * 200) / 200.0}]] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -251,7 +252,7 @@ for {set row 0} {$row < $row_count} {incr row} {
                     # plates reach down on tabs: the top plate through TopVia1, the bottom plate on Metal5
                     set half [expr {$w / 2.0 + 0.6}]
                     set center [expr {$x + $half}]
-                    set base [expr {9.0 + $l / 2.0}]
+                    set base [expr {5.0 + $l / 2.0}]
                     lassign $nets top_plate bottom_plate
                     lappend stubs($row) [list $top_plate [expr {$center + 1.75}] 0.6 down m4]
                     lappend stubs($row) [list $bottom_plate [expr {$center - 1.75}] 0.6 down m4]
@@ -308,9 +309,19 @@ for {set row 0} {$row < $row_count} {incr row} {
         if {$layer eq "m4"} { lappend blocked $sx }
     }
 }
+# The flip-loop nets take their columns first, at the median of their
+# terminals, and keep the columns on either side free of other spines.
+set fast_nets {Z G3 G4 D3 D4 X N1 N2}
 set taken {}
-foreach net $spine_nets {
-    set middle [expr {([tcl::mathfunc::min {*}$stub_xs($net)] + [tcl::mathfunc::max {*}$stub_xs($net)]) / 2.0}]
+foreach net [concat [lmap n $fast_nets {if {[lsearch $spine_nets $n] < 0} continue; set n}] \
+        [lmap n $spine_nets {if {[lsearch $fast_nets $n] >= 0} continue; set n}]] {
+    set fast [expr {[lsearch $fast_nets $net] >= 0}]
+    set xs [lsort -real $stub_xs($net)]
+    if {$fast} {
+        set middle [lindex $xs [expr {[llength $xs] / 2}]]
+    } else {
+        set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+    }
     set home [expr {round(($middle - 0.5) / $spine_pitch)}]
     for {set step 0} {1} {incr step} {
         set column [expr {$home + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
@@ -319,7 +330,11 @@ foreach net $spine_nets {
         if {[llength [lmap b $blocked {if {abs($b - $x) > 0.8} continue; set b}]]} { continue }
         break
     }
-    lappend taken $column
+    if {$fast} {
+        lappend taken [expr {$column - 1}] $column [expr {$column + 1}]
+    } else {
+        lappend taken $column
+    }
     set spine_x($net) $x
 }
 
@@ -356,7 +371,27 @@ for {set k 0} {$k <= $row_count} {incr k} {
         if {![info exists channel_stubs($k,$half)]} { set channel_stubs($k,$half) {} }
         lassign [pack $channel_stubs($k,$half)] tracks($k,$half) spans($k,$half)
     }
-    set channel_height($k) [expr {1.2 + ($tracks($k,lower) + $tracks($k,upper)) * $track_pitch}]
+
+    # a track of a flip-loop net gets extra room on both sides
+    set offsets {}
+    set y 0
+    set previous_fast 0
+    foreach half {lower upper} {
+        for {set track 0} {$track < $tracks($k,$half)} {incr track} {
+            set fast 0
+            foreach span $spans($k,$half) {
+                lassign $span net left right on
+                if {$on == $track && [lsearch $fast_nets $net] >= 0} { set fast 1 }
+            }
+            if {[llength $offsets]} {
+                set y [expr {$y + $track_pitch + ($fast || $previous_fast ? $fast_gap : 0)}]
+            }
+            lappend offsets $y
+            set previous_fast $fast
+        }
+    }
+    set track_offsets($k) $offsets
+    set channel_height($k) [expr {1.2 + ([llength $offsets] ? $y + $track_pitch : 0)}]
 }
 
 # vertical positions
@@ -370,11 +405,9 @@ set channel_base($row_count) $y
 set total_height [expr {$y + $channel_height($row_count)}]
 
 proc track_y {k half track} {
-    global channel_base tracks track_pitch
-    if {$half eq "lower"} {
-        return [expr {$channel_base($k) + 0.6 + $track * $track_pitch}]
-    }
-    return [expr {$channel_base($k) + 0.6 + ($tracks($k,lower) + $track) * $track_pitch}]
+    global channel_base tracks track_offsets
+    if {$half eq "upper"} { incr track $tracks($k,lower) }
+    return [expr {$channel_base($k) + 0.6 + [lindex $track_offsets($k) $track]}]
 }
 
 # devices, wells and ties
