@@ -90,6 +90,7 @@ set device_gap 1.0
 set group_gap 3.0
 set track_pitch 0.7
 set fast_gap 0.5
+set wire_half 0.1
 set spine_pitch 1.5
 proc snap {value} { return [format %.3f [expr {round($value * 200) / 200.0}]] }
 
@@ -459,7 +460,16 @@ for {set k 0} {$k <= $row_count} {incr k} {
             lassign $span net left right track
             set ty [track_y $k $half $track]
             set track_of($k,$half,$net) $ty
-            rect m3 [expr {$left - 0.15}] [expr {$ty - 0.15}] [expr {$right + 0.15}] [expr {$ty + 0.15}]
+            # Tracks are thinner than the via pads on them. Pads closer than the
+            # Metal3 notch rule are bridged at full width, as is a short track.
+            set xs [lmap e $channel_stubs($k,$half) {if {[lindex $e 0] ne $net} continue; lindex $e 1}]
+            if {[info exists spine_x($net)]} { lappend xs $spine_x($net) }
+            set xs [lsort -real $xs]
+            set half_width [expr {$right - $left < 0.7 ? 0.15 : $wire_half}]
+            rect m3 [expr {$left - 0.15}] [expr {$ty - $half_width}] [expr {$right + 0.15}] [expr {$ty + $half_width}]
+            foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+                if {$b - $a < 0.6} { rect m3 [expr {$a - 0.15}] [expr {$ty - 0.15}] [expr {$b + 0.15}] [expr {$ty + 0.15}] }
+            }
             if {[info exists spine_x($net)]} {
                 via via3 m3 m4 $spine_x($net) $ty
                 lappend spine_ys($net) $ty
@@ -489,7 +499,7 @@ foreach net $spine_nets {
     set low [tcl::mathfunc::min {*}$spine_ys($net)]
     set high [tcl::mathfunc::max {*}$spine_ys($net)]
     if {[lsearch $ports $net] >= 0} { set high [expr {max($high, $low + 2.0)}] }
-    rect m4 [expr {$spine_x($net) - 0.15}] [expr {$low - 0.15}] [expr {$spine_x($net) + 0.15}] [expr {$high + 0.15}]
+    rect m4 [expr {$spine_x($net) - $wire_half}] [expr {$low - 0.15}] [expr {$spine_x($net) + $wire_half}] [expr {$high + 0.15}]
 }
 
 # port labels on the spines
