@@ -88,8 +88,8 @@ set ports {Y X Z O IB VREF VDD VSS DU DUG DL DLG}
 set tap_height 1.0
 set device_gap 1.0
 set group_gap 3.0
-set track_pitch 0.7
-set fast_gap 0.5
+set track_pitch 0.6
+set fast_gap 0.6
 set wire_half 0.1
 set spine_pitch 1.5
 proc snap {value} { return [format %.3f [expr {round($value * 200) / 200.0}]] }
