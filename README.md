@@ -91,6 +91,34 @@ with dummies at the ends, and the long rppd resistors are series segments of abo
 simulates the extracted core with its wiring capacitance. `make layout-plot` draws
 `doc/plots/cfoa_layout.png`.
 
+The rows between the resistors and the bias rows hold the flip loop: the Z mirrors, the X stage
+and the capacitors CCU, CCL, CB3 and CB4. A capacitor group has `-` as its bulk in the row table,
+so it gets no tie, tap or well, and its plates reach down to the channel below on short tabs. CB4
+sits beside MC4 in the row above the NMOS Z mirror and CB3 beside MC3 in the PMOS Z mirror's row.
+The flip-loop nets (Z, G3, G4, D3, D4, X, N1 and N2) get their Metal4 spines first, at the median
+of their terminals and with the columns on either side left free, and their Metal3 tracks get
+0.6 um more room on both sides. Tracks and spines are 0.2 um wide between their via pads.
+
+The wiring capacitance of a net is the sum of the C elements on it in the netlist that
+`signoff extract signoff/cfoa.toml cfoa` writes (`build/extracted/cfoa.spice`). On the present
+layout (111.6 x 213.6 um) they are:
+
+| Net | Wiring capacitance (fF) |
+|---|---|
+| Z | 39.6 |
+| G3 | 40.4 |
+| G4 | 49.1 |
+| D3 | 25.5 |
+| D4 | 34.1 |
+| X | 30.8 |
+| N1 | 23.0 |
+| N2 | 35.4 |
+
+Note that these sums include more than wires. The kit's Magic extraction rules count a gate's poly
+area to the body as well. About 41 fF of G4 (the gates of MN4D and MN4Z, 16 by 2 um each) is to
+VSS and moved by only a few fF with every placement we tried, and much of N1, N2 and G3 comes
+from their gates in the same way.
+
 ## Running it
 
 The main job, the whole circuit calibrating its reference at the typical corner (about 15 minutes):
