@@ -59,25 +59,27 @@ set devices {
     R2    r 0.5   40    23 Z   VREF
     CCU   c 6     6     1 Z    DU
     CCL   c 6     6     1 DL   Z
+    CB3   c 12    12    1 G3   D3
+    CB4   c 12    12    1 G4   D4
 }
 
 # Rows from the bottom, each a list of groups {bulk unit ...}. A PMOS group is
 # one n-well. ~NAME is a dummy of NAME's size with every terminal on the bulk.
+# A group of capacitors has no bulk (-), so it gets no tie, tap or well.
 set rows {
     {n {VSS ~MB1 MB1 MB2 MB2 MB1 MB1 MB2 MB2 MB1 ~MB1}
-       {VSS ~MKN2O MKN2O MKN2O MKN2O MKN2O ~MKN2O} {VSS MB4 MKN2}}
-    {n {VSS ~MN4D MN4D MN4Z MN4Z MN4D ~MN4D}}
-    {n {VSS ~M3 M3 M6 M6 M3 ~M3} {VSS ~M3R M3R M3C M3C M3R ~M3R}
-       {VSS M2C M6O ~M3O M3O M3O ~M3O} {VSS MKGH MKDU}}
-    {n {VSS ~MKLD MKLD MKL MKL MKLD ~MKLD} {VSS MB4C MKC3 MKZ3 MKB3 MC4}}
-    {p {X ~M4 M4 M4} {Y M8 M8 M8 M8} {X M4 M4 ~M4}
-       {AO ~M1O M1O M5O M5O M1O ~M1O} {BO ~M8O M8O M8O ~M8O} {O ~M4O M4O M4O M4O ~M4O}}
-    {p {VDD ~MP3D MP3D MP3Z MP3Z MP3D ~MP3D MC3 ~M1R M1R M1C M1C M1R ~M1R}}
-    {p {VDD MB3 MB3 MB5 MSN1 MSH1 MSH2 MSH3 MSH4 M4C MSAO MSAO MSN1O MB3C}}
-    {p {VDD MSC4 MSZ4 MSB4 MSGL MSDL}}
+       {VSS ~MKN2O MKN2O MKN2O MKN2O MKN2O ~MKN2O} {VSS MB4 MKB3 MB4C}}
+    {n {VSS ~MKLD MKLD MKL MKL MKLD ~MKLD} {VSS MKGH MKDU} {VSS M6O ~M3O M3O M3O ~M3O}}
     {r {VSS ~RZH RZH RZL RZL RZH RZH RZL RZL RZH RZH RZL RZL RZH RZH RZL RZL RZH ~RZH}
        {VSS R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 R2 ~R2}}
-    {c {VSS CCU CCL}}
+    {n {VSS ~MN4D MN4D MN4Z MN4Z MN4D ~MN4D}}
+    {n {VSS ~M3 M3 M6 M6 M3 ~M3} {VSS ~M3R M3R M3C M3C M3R ~M3R}
+       {VSS MKN2 MKC3 MKZ3 M2C MC4} {- CB4}}
+    {p {X ~M4 M4 M4} {Y M8 M8 M8 M8} {X M4 M4 ~M4}
+       {AO ~M1O M1O M5O M5O M1O ~M1O} {VDD MSZ4 MSC4} {- CCU CCL}}
+    {p {- CB3} {VDD MC3 MSN1 ~MP3D MP3D MP3Z MP3Z MP3D ~MP3D M4C ~M1R M1R M1C M1C M1R ~M1R}}
+    {p {VDD MSB4 MSGL MSDL} {BO ~M8O M8O M8O ~M8O} {O ~M4O M4O M4O M4O ~M4O}}
+    {p {VDD MB3 MB3 MB5 MSH1 MSH2 MSH3 MSH4 MSAO MSAO MSN1O MB3C}}
 }
 
 set ports {Y X Z O IB VREF VDD VSS DU DUG DL DLG}
@@ -86,8 +88,10 @@ set ports {Y X Z O IB VREF VDD VSS DU DUG DL DLG}
 set tap_height 1.0
 set device_gap 1.0
 set group_gap 3.0
-set track_pitch 0.7
-set spine_pitch 1.0
+set track_pitch 0.6
+set fast_gap 0.6
+set wire_half 0.1
+set spine_pitch 1.5
 proc snap {value} { return [format %.3f [expr {round($value * 200) / 200.0}]] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -207,7 +211,7 @@ for {set row 0} {$row < $row_count} {incr row} {
     foreach group [lrange [lindex $rows $row] 1 end] {
         set bulk [lindex $group 0]
         set start $x
-        if {$kind ne "c"} {
+        if {$bulk ne "-"} {
             lappend stubs($row) [list $bulk [expr {$x + 0.6}] [expr {$tap_height / 2.0}] down m2]
             set x [expr {$x + 1.5}]
         }
@@ -249,7 +253,7 @@ for {set row 0} {$row < $row_count} {incr row} {
                     # plates reach down on tabs: the top plate through TopVia1, the bottom plate on Metal5
                     set half [expr {$w / 2.0 + 0.6}]
                     set center [expr {$x + $half}]
-                    set base [expr {9.0 + $l / 2.0}]
+                    set base [expr {5.0 + $l / 2.0}]
                     lassign $nets top_plate bottom_plate
                     lappend stubs($row) [list $top_plate [expr {$center + 1.75}] 0.6 down m4]
                     lappend stubs($row) [list $bottom_plate [expr {$center - 1.75}] 0.6 down m4]
@@ -306,9 +310,19 @@ for {set row 0} {$row < $row_count} {incr row} {
         if {$layer eq "m4"} { lappend blocked $sx }
     }
 }
+# The flip-loop nets take their columns first, at the median of their
+# terminals, and keep the columns on either side free of other spines.
+set fast_nets {Z G3 G4 D3 D4 X N1 N2}
 set taken {}
-foreach net $spine_nets {
-    set middle [expr {([tcl::mathfunc::min {*}$stub_xs($net)] + [tcl::mathfunc::max {*}$stub_xs($net)]) / 2.0}]
+foreach net [concat [lmap n $fast_nets {if {[lsearch $spine_nets $n] < 0} continue; set n}] \
+        [lmap n $spine_nets {if {[lsearch $fast_nets $n] >= 0} continue; set n}]] {
+    set fast [expr {[lsearch $fast_nets $net] >= 0}]
+    set xs [lsort -real $stub_xs($net)]
+    if {$fast} {
+        set middle [lindex $xs [expr {[llength $xs] / 2}]]
+    } else {
+        set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+    }
     set home [expr {round(($middle - 0.5) / $spine_pitch)}]
     for {set step 0} {1} {incr step} {
         set column [expr {$home + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
@@ -317,7 +331,11 @@ foreach net $spine_nets {
         if {[llength [lmap b $blocked {if {abs($b - $x) > 0.8} continue; set b}]]} { continue }
         break
     }
-    lappend taken $column
+    if {$fast} {
+        lappend taken [expr {$column - 1}] $column [expr {$column + 1}]
+    } else {
+        lappend taken $column
+    }
     set spine_x($net) $x
 }
 
@@ -354,7 +372,27 @@ for {set k 0} {$k <= $row_count} {incr k} {
         if {![info exists channel_stubs($k,$half)]} { set channel_stubs($k,$half) {} }
         lassign [pack $channel_stubs($k,$half)] tracks($k,$half) spans($k,$half)
     }
-    set channel_height($k) [expr {1.2 + ($tracks($k,lower) + $tracks($k,upper)) * $track_pitch}]
+
+    # a track of a flip-loop net gets extra room on both sides
+    set offsets {}
+    set y 0
+    set previous_fast 0
+    foreach half {lower upper} {
+        for {set track 0} {$track < $tracks($k,$half)} {incr track} {
+            set fast 0
+            foreach span $spans($k,$half) {
+                lassign $span net left right on
+                if {$on == $track && [lsearch $fast_nets $net] >= 0} { set fast 1 }
+            }
+            if {[llength $offsets]} {
+                set y [expr {$y + $track_pitch + ($fast || $previous_fast ? $fast_gap : 0)}]
+            }
+            lappend offsets $y
+            set previous_fast $fast
+        }
+    }
+    set track_offsets($k) $offsets
+    set channel_height($k) [expr {1.2 + ([llength $offsets] ? $y + $track_pitch : 0)}]
 }
 
 # vertical positions
@@ -368,11 +406,9 @@ set channel_base($row_count) $y
 set total_height [expr {$y + $channel_height($row_count)}]
 
 proc track_y {k half track} {
-    global channel_base tracks track_pitch
-    if {$half eq "lower"} {
-        return [expr {$channel_base($k) + 0.6 + $track * $track_pitch}]
-    }
-    return [expr {$channel_base($k) + 0.6 + ($tracks($k,lower) + $track) * $track_pitch}]
+    global channel_base tracks track_offsets
+    if {$half eq "upper"} { incr track $tracks($k,lower) }
+    return [expr {$channel_base($k) + 0.6 + [lindex $track_offsets($k) $track]}]
 }
 
 # devices, wells and ties
@@ -401,6 +437,7 @@ for {set row 0} {$row < $row_count} {incr row} {
     if {$kind eq "c"} { continue }
     foreach group $groups($row) {
         lassign $group bulk left right
+        if {$bulk eq "-"} { continue }
         if {$kind eq "p"} {
             rect nwell [expr {$left - 0.7}] [expr {$y0 - 0.7}] [expr {$right + 0.7}] [expr {$y0 + $row_height($row) + 0.2}]
             set diff hvnsd
@@ -423,7 +460,16 @@ for {set k 0} {$k <= $row_count} {incr k} {
             lassign $span net left right track
             set ty [track_y $k $half $track]
             set track_of($k,$half,$net) $ty
-            rect m3 [expr {$left - 0.15}] [expr {$ty - 0.15}] [expr {$right + 0.15}] [expr {$ty + 0.15}]
+            # Tracks are thinner than the via pads on them. Pads closer than the
+            # Metal3 notch rule are bridged at full width, as is a short track.
+            set xs [lmap e $channel_stubs($k,$half) {if {[lindex $e 0] ne $net} continue; lindex $e 1}]
+            if {[info exists spine_x($net)]} { lappend xs $spine_x($net) }
+            set xs [lsort -real $xs]
+            set half_width [expr {$right - $left < 0.7 ? 0.15 : $wire_half}]
+            rect m3 [expr {$left - 0.15}] [expr {$ty - $half_width}] [expr {$right + 0.15}] [expr {$ty + $half_width}]
+            foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+                if {$b - $a < 0.6} { rect m3 [expr {$a - 0.15}] [expr {$ty - 0.15}] [expr {$b + 0.15}] [expr {$ty + 0.15}] }
+            }
             if {[info exists spine_x($net)]} {
                 via via3 m3 m4 $spine_x($net) $ty
                 lappend spine_ys($net) $ty
@@ -453,7 +499,7 @@ foreach net $spine_nets {
     set low [tcl::mathfunc::min {*}$spine_ys($net)]
     set high [tcl::mathfunc::max {*}$spine_ys($net)]
     if {[lsearch $ports $net] >= 0} { set high [expr {max($high, $low + 2.0)}] }
-    rect m4 [expr {$spine_x($net) - 0.15}] [expr {$low - 0.15}] [expr {$spine_x($net) + 0.15}] [expr {$high + 0.15}]
+    rect m4 [expr {$spine_x($net) - $wire_half}] [expr {$low - 0.15}] [expr {$spine_x($net) + $wire_half}] [expr {$high + 0.15}]
 }
 
 # port labels on the spines
