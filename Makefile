@@ -40,6 +40,7 @@ test:
 # the README's test command: the project's tests, then the whole sign-off
 check: all
 	tclsh tests/run.tcl
+	$(MAKE) rules
 	signoff run signoff/cfoa.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 

@@ -114,12 +114,12 @@ C {lab_pin.sym} 580 600 0 0 {name=l1013 lab=IB}
 C {lab_pin.sym} 620 630 0 0 {name=l1014 lab=VSS}
 C {lab_pin.sym} 620 600 0 0 {name=l1015 lab=VSS}
 T {0.25 uA through MC3} 600 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MKZ3 l=8u w=8.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MKZ3 l=8u w=9.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l1016 lab=Z}
 C {lab_pin.sym} 780 600 0 0 {name=l1017 lab=IB}
 C {lab_pin.sym} 820 630 0 0 {name=l1018 lab=VSS}
 C {lab_pin.sym} 820 600 0 0 {name=l1019 lab=VSS}
-T {twin of MKC3, 6 % wider: takes the 0.25 uA back out of Z and centres the duty cycle} 800 650 0 0 0.15 0.15 {}
+T {twin of MKC3, 15 % wider: takes the 0.25 uA back out of Z and centres the duty cycle on the drawn core} 800 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 600 0 0 {name=MB3C l=12u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l1020 lab=VDD}
 C {lab_pin.sym} 980 600 0 0 {name=l1021 lab=VC3}

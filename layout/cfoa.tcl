@@ -19,7 +19,7 @@ set devices {
     MP3Z  p 2     8     2 Z    G3   VDD  VDD
     MC3   p 10    1     1 G3   VC3  D3   VDD
     MKC3  n 8     8     1 G3   IB   VSS  VSS
-    MKZ3  n 8.5   8     1 Z    IB   VSS  VSS
+    MKZ3  n 9.2   8     1 Z    IB   VSS  VSS
     MB3C  p 2     12    1 VC3  VC3  VDD  VDD
     MKB3  n 8     2     1 VC3  IB   VSS  VSS
     MN4D  n 2     16    2 D4   G4   VSS  VSS
@@ -59,8 +59,7 @@ set devices {
     R2    r 0.5   40    23 Z   VREF
     CCU   c 6     6     1 Z    DU
     CCL   c 6     6     1 DL   Z
-    CB3   c 12    12    1 G3   D3
-    CB4   c 12    12    1 G4   D4
+    CB4   c 13    13    1 G4   D4
 }
 
 # Rows from the bottom, each a list of groups {bulk unit ...}. A PMOS group is
@@ -77,7 +76,7 @@ set rows {
        {VSS MKN2 MKC3 MKZ3 M2C MC4} {- CB4}}
     {p {X ~M4 M4 M4} {Y M8 M8 M8 M8} {X M4 M4 ~M4}
        {AO ~M1O M1O M5O M5O M1O ~M1O} {VDD MSZ4 MSC4} {- CCU CCL}}
-    {p {- CB3} {VDD MC3 MSN1 ~MP3D MP3D MP3Z MP3Z MP3D ~MP3D M4C ~M1R M1R M1C M1C M1R ~M1R}}
+    {p {VDD MC3 MSN1 ~MP3D MP3D MP3Z MP3Z MP3D ~MP3D M4C ~M1R M1R M1C M1C M1R ~M1R}}
     {p {VDD MSB4 MSGL MSDL} {BO ~M8O M8O M8O ~M8O} {O ~M4O M4O M4O M4O ~M4O}}
     {p {VDD MB3 MB3 MB5 MSH1 MSH2 MSH3 MSH4 MSAO MSAO MSN1O MB3C}}
 }
