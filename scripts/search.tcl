@@ -21,6 +21,11 @@ proc search::trim {period_of target {bits 6}} {
         }
     }
 
+    return [nearer $period_of $measured $code $top $target]
+}
+
+# The code or the one above it, whichever runs nearer the target, measuring what is missing
+proc search::nearer {period_of measured code top target} {
     set candidates [list $code]
     if {$code < $top} {
         lappend candidates [expr {$code + 1}]
@@ -92,22 +97,7 @@ proc search::nearest {period_of target {bits 6} {start 32} {step_pct 0.92}} {
         set trial [next_guess $measured $target $below $above $top $step_pct]
     }
 
-    set candidates [list $code]
-    if {$code < $top} {
-        lappend candidates [expr {$code + 1}]
-    }
-    set best ""
-    foreach candidate $candidates {
-        if {![dict exists $measured $candidate]} {
-            dict set measured $candidate [measured_period $period_of $candidate]
-        }
-        set distance [expr {abs([dict get $measured $candidate] - $target)}]
-        if {$best eq "" || $distance < $bestDistance} {
-            set best $candidate
-            set bestDistance $distance
-        }
-    }
-    return [dict create code $best period [dict get $measured $best] measured $measured]
+    return [nearer $period_of $measured $code $top $target]
 }
 
 # Next trial code: the target's place on ln period between the two codes nearest it, kept
