@@ -9,7 +9,10 @@ switches the generator over to the sensor.
 
 Every figure in this datasheet is marked with where it comes from. At present that is always the
 schematic, simulated in ngspice by the sign-off runs named below. No figure comes from the model, which does
-not exist yet, or from the extracted CFOA layout, which was drawn after these runs.
+not exist yet, or from the extracted CFOA layout, which was drawn after these runs. Since those runs
+the CFOA's Z mirrors were rebuilt in strong inversion and the core was drawn, so the figures here
+describe the earlier circuit. The project overview gives the figures of the present one, from a
+sign-off run with the extracted core.
 
 Pins
 ----

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 locked limits and the plan. Each finding below gives the failing case, how bad it is, what we did
 about it and the run that now covers it. A second reading of the plan added two more cases (C1 and
 C2). Figures come from the schematic, through ``signoff sim signoff/helka.toml BENCH --corner C``,
-unless a line says otherwise.
+unless a line says otherwise. The figures of the tables from R10 on come from the sign-off run named in
+the project overview, with the CFOA core extracted from its layout.
 
 Findings
 --------
@@ -126,7 +127,7 @@ together with one clean-clone CI run. Its findings are R10 to R14.
      - Both Z mirrors now run in strong inversion with their input drains held near the rails by
        common-gate devices (MC3, MC4) that carry a 0.25 uA bias, and twins of the bias sources
        take that current back out of Z. See the review of this change below (M1 to M4).
-     - ``duty`` with 20 samples at every corner: RESULT_DUTY
+     - ``duty`` with 20 samples at every corner: on the extracted core met at tt (48.48 to 51.58 %), ss_cold (48.40 to 51.21 %) and ss_hot (48.09 to 51.25 %), and 49.11 to 52.29 % at ff_cold, so the row stays open.
    * - R11
      - ngspice stops with "timestep too small" at a generator flip in ``start`` at tt, ss_cold and
        ff_cold, and in ``cal`` at ff_cold.
@@ -135,7 +136,7 @@ together with one clean-clone CI run. Its findings are R10 to R14.
        no smaller step recovers, and the node named in the message is only the first in ngspice's
        order. Nine circuit and solver changes (listed in the design failures) each moved the stop
        to another switching event. The rows stay open.
-     - ``start`` at every corner: RESULT_R11
+     - ``start`` at every corner: ``start`` now completes at tt (4.62 us) and ss_hot (4.55 us), and stops at ss_cold and ff_cold, as ``cal`` does.
    * - R12
      - The flipped-voltage-follower clamps of Z are feedback amplifiers, and no bench showed
        their stability.
@@ -143,7 +144,7 @@ together with one clean-clone CI run. Its findings are R10 to R14.
      - The clamps' gain nodes come out on pins (DU to DUG, DL to DLG), which the osc level joins,
        and the ``clamp`` bench breaks each loop there.
      - Rows ``clamp_pm_*`` at every corner, each clamp holding 0.5 uA and at the 7 uA peak:
-       RESULT_CLAMP
+       69.8 to 90.9 degrees, least for the lower clamp holding 0.5 uA at ff_cold.
    * - R13
      - Edges take about 200 ns against the 60 ns budget of R4, and the supply and temperature
        rows live with it.
@@ -151,7 +152,7 @@ together with one clean-clone CI run. Its findings are R10 to R14.
      - The ``duty`` bench prints the 10 to 90 % rise and fall times of O, rows
        ``cfoa_edge_rise`` and ``cfoa_edge_fall`` at 200 ns at most. The VZ rows stay open, see
        the pending list.
-     - RESULT_EDGE
+     - On the extracted core the rise takes 126 to 192 ns and the fall 124 to 183 ns, slowest at ss_hot. By the same measure the first circuit took about 100 ns at tt on its schematic, so the new mirrors and the drawn core made the edges slower, though inside 200 ns.
    * - R14
      - ``lin`` takes 7 to 8 minutes a run and ``trim`` 5 minutes (9 runs), over the plan's
        3 minutes, and the extracted core will cost more.
@@ -198,20 +199,21 @@ diodes. It was withdrawn, and the circuit that went in is the reviewer's own sug
        common-gate from D4 to G4, carries a small bias into G4. The PMOS side is its mirror
        image. The bias reaches Z through the output device and is taken out again by a twin of
        its source.
-     - ``window`` at every corner: RESULT_WINDOW
+     - ``window`` at every corner: margins of 21.8 mV (low) and 21.5 mV (high) at ss_cold, the least of the four corners, on the extracted core.
    * - M3
      - The proposal's 12 ns diode pole was optimistic: 19.5 ns at 1 uA (161 fF on 121 kohm).
      - minor
      - Edge times are printed and held at 200 ns at most (R13). G4 and G3 are charged by the
        0.25 uA bias alone when the mirror current rises, so the edges did get slower.
-     - RESULT_EDGE
+     - On the extracted core the rise takes 126 to 192 ns and the fall 124 to 183 ns, slowest at ss_hot. By the same measure the first circuit took about 100 ns at tt on its schematic, so the new mirrors and the drawn core made the edges slower, though inside 200 ns.
    * - M4
      - Mean +- 3 sigma inside 48 to 52 % at sigma 0.6 % leaves the mean only 0.2 % of room, and
        other sources of spread are left about 0.35 % rms.
      - risk to duty_5pf
      - The X-stage twins M3 and M6 grew from 5 to 32 um2, the NMOS mirror to 64 um2, and the
-       twin that takes the PMOS side's bias out of Z is 6 % wider, which centres the mean at tt.
-     - ``duty`` with 20 samples at every corner: RESULT_DUTY
+       twin that takes the PMOS side's bias out of Z is 15 % wider, which centres the mean on
+       the drawn core.
+     - ``duty`` with 20 samples at every corner: on the extracted core met at tt (48.48 to 51.58 %), ss_cold (48.40 to 51.21 %) and ss_hot (48.09 to 51.25 %), and 49.11 to 52.29 % at ff_cold, so the row stays open.
 
 Review of the boost capacitors
 ------------------------------
@@ -236,7 +238,7 @@ mirror alone.
        50.54 to 51.05 % at nominal), which would put mean + 3 sigma near 52.5 % there.
      - blocks duty_5pf at ff_cold
      - MKZ3 recentres the mean on the drawn core.
-     - ``duty`` with 20 samples at every corner: RESULT_DUTY
+     - ``duty`` with 20 samples at every corner: on the extracted core met at tt (48.48 to 51.58 %), ss_cold (48.40 to 51.21 %) and ss_hot (48.09 to 51.25 %), and 49.11 to 52.29 % at ff_cold, so the row stays open.
    * - B2
      - G4 carries twice the gate area of G3, yet both capacitors were 12 um squares. At a flip
        X - D4 still falls to 45 to 61 mV, M4 leaves saturation, and the rise and fall edges end
@@ -244,17 +246,17 @@ mirror alone.
      - medium
      - CB4 alone, 13 um square. CB3 went out, because it also made ngspice stop at the first time
        point of the duty bench at ss_cold (see the design failures).
-     - RESULT_EDGE
+     - On the extracted core the rise takes 126 to 192 ns and the fall 124 to 183 ns, slowest at ss_hot. By the same measure the first circuit took about 100 ns at tt on its schematic, so the new mirrors and the drawn core made the edges slower, though inside 200 ns.
    * - B3
      - The schematic had the capacitors before the layout did, so LVS of the core would fail.
      - blocks the cfoa configuration
      - CB4 is drawn beside the NMOS mirror.
-     - ``signoff run signoff/cfoa.toml``: RESULT_CFOA
+     - ``signoff run signoff/cfoa.toml``: SIGNOFF PASS (DRC, LVS, the window rows and the planted layout fault).
    * - B4
      - The supply shift at 10 pF and a fixed code grows from 0.288 to 0.314 % (3.0 V side).
      - minor
      - None needed, the row is 0.5 %.
-     - ``vsup`` at tt: RESULT_VSUP
+     - ``vsup`` at tt: 0.380 % with the extracted core.
    * - B5
      - The bottom plate adds about 4 fF to substrate on D4, and a fast wire under it would couple
        into D4.

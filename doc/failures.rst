@@ -72,7 +72,11 @@ Duty spread of the flipped Z mirrors
   Larger mirrors on both sides (6/12 and 6/24 um) with a 0.5 uA bias slowed the edges to 170 and
   190 ns at tt and left the ss_hot run short of periods, so they were not taken. The mirror gates
   are charged by the bias alone when the mirror current rises, which is why each size step costs
-  edge time.
+  edge time. With CB4 (see below) and the drawn core the mean moved up again, and
+  MKZ3 went to 9.2 um (15 % wider than MKC3) to centre it there. The sign-off run with the drawn
+  core then met the row at tt, ss_cold and ss_hot and gave 49.11 to 52.29 % at ff_cold, with the
+  corner means spanning 49.7 to 50.7 % and sigma about 0.53 %. That is the third recorded attempt,
+  and the row stays open.
 
 Period linearity lost to the flipped Z mirrors
   The flipped mirrors charge their gates from the 0.25 uA bias alone when the X-stage current

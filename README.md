@@ -27,58 +27,68 @@ note what went wrong on the way.
 
 ## Results
 
-Every figure below comes from the schematic, since that run came before the CFOA layout. They are
-the figures of one run of `signoff run signoff/helka.toml`, whole, on commit 852f276,
-tabulated by `make results`. A range is the least and greatest of the mismatch samples, and for
-duty_5pf the mean minus and plus three sigma of 20 samples. "no value" means the run gave no figure,
-and the reason is on the pending list. Rows whose names start with review_ and cfoa_ are the
-project's own, from the design review.
+The figures below are those of one run of `signoff run signoff/helka.toml`, whole, on commit
+5d313a2 in a clean clone, tabulated by `make results`. The circuit and the benches are the same on
+the commits after it, which change documents, the pending list and one search procedure. In that
+run every bench that holds the CFOA simulates the core extracted from its drawn layout
+(capacitance only), and the other blocks are their schematics with estimated wire loads. The
+Netlist column says which: "extracted CFOA" for a bench that holds the CFOA core, "schematic" for
+the converter benches, which do not. A range is the least and greatest of the mismatch samples,
+and for duty_5pf the mean minus and plus three sigma of 20 samples. "no value" means the run gave
+no figure, and the reason is on the pending list. Rows whose names start with review_, cfoa_ and
+clamp_ are the project's own, from the design review.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| main_tt | ≥ 462.95, ≤ 477.05 kHz | 468.3 |  |  |  |
-| ref_freq | ≥ 462.95, ≤ 477.05 kHz | 468.3 | 469.9 | 468.3 | no value |
-| period_lin | ≤ 0.5 % | 0.2466 | 0.2837 | 0.3515 | 0.1774 |
-| period_intercept | reported ns | 480 | 449.4 | 509.5 | 500.9 |
-| fv_lin | ≤ 1.0 % FS | 0.02057 | 0.05973 | 0.07791 | 0.004097 |
-| fv_full_scale | ≥ 0.8 V | 1.096 | 1.314 | 1.353 | 0.8796 |
-| duty_5pf | ≥ 48, ≤ 52 % | 47.49 to 52.3 | 46.98 to 52.05 | 47.64 to 51.87 | 47.26 to 52.8 |
-| vdd_shift | ≤ 0.5 % | 0.3488 |  |  |  |
-| supply_current | ≤ 560 uA | 209.8 |  |  |  |
-| temp_drift | ≤ 3 (stretch) % | no value |  |  |  |
-| ripple_50pf | ≤ 12 (stretch) mV | 9.012 | 8.957 | 8.919 | 9.12 |
-| trim_step | ≤ 1.2 % | 1.053 | 1.066 | 1.036 | 1.063 |
-| trim_monotonic | ≥ 0 % | 0.7811 | 0.7849 | 0.7769 | 0.7802 |
-| trim_down | ≥ 25 % | 27.06 | 27.47 | 26.78 | 27.1 |
-| trim_up | ≥ 25 % | 29.45 | 29.5 | 29.2 | 29.56 |
-| trim_step_mismatch | ≤ 1.2 % | 1.032 to 1.096 |  |  |  |
-| trim_monotonic_mismatch | ≥ 0 % | 0.7524 to 0.7896 |  |  |  |
-| ota_pm_diff | ≥ 60 deg | 85.72 | 84.7 | 86.33 | 85.24 |
-| ota_pm_cm | ≥ 45 deg | 71.23 | 73.21 | 71.9 | 70.11 |
-| start_osc | ≤ 20 us | no value | no value | 3.897 | no value |
-| start_cm | ≤ 50 mV | no value | no value | 1.276 | no value |
-| model_p20 | ≤ 1.0 % | no value | no value | no value | no value |
-| logic_bench_failures | ≤ 0 | 0 |  |  |  |
-| logic_bench_checks | ≥ 1 | 1521 |  |  |  |
-| logic_reset | ≤ 0 | 0 |  |  |  |
-| logic_route | ≤ 0 | no value |  |  |  |
-| logic_setup | ≥ 0 ns | no value |  |  |  |
-| logic_hold | ≥ 0 ns | no value |  |  |  |
-| logic_derate | ≥ 5 % | no value |  |  |  |
-| review_late_start | ≤ 0 | 0 |  |  |  |
-| review_error_flag | ≤ 0 | 0 |  |  |  |
-| review_clamp_tempco | ≤ 3 % | 2.978 |  |  |  |
-| cfoa_window_low | ≥ 0 mV | 177.6 | 25.65 | 220.3 | 184.5 |
-| cfoa_window_high | ≥ 0 mV | 366 | 8.804 | 68.38 | 681.6 |
-| cfoa_vz_high | ≥ 0.35, ≤ 0.40 V | 0.348 | 0.374 | 0.3755 | 0.3269 |
-| cfoa_vz_low | ≥ 0.35, ≤ 0.40 V | 0.3513 | 0.3782 | 0.382 | 0.3268 |
-| cfoa_vz_match | ≥ -2, ≤ 2 % | -0.9412 | -1.122 | -1.701 | 0.03432 |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
+|---|---|---|---|---|---|---|
+| main_tt | ≥ 462.95, ≤ 477.05 kHz | 468.6 |  |  |  | extracted CFOA |
+| ref_freq | ≥ 462.95, ≤ 477.05 kHz | 468.6 | no value | 468.7 | no value | extracted CFOA |
+| period_lin | ≤ 0.5 % | 0.4619 | 0.4871 | 0.8649 | no value | extracted CFOA |
+| period_intercept | reported ns | 603 | 569 | 623 | no value | extracted CFOA |
+| fv_lin | ≤ 1.0 % FS | 0.02057 | 0.05973 | 0.07791 | 0.004097 | schematic |
+| fv_full_scale | ≥ 0.8 V | 1.096 | 1.314 | 1.353 | 0.8796 | schematic |
+| duty_5pf | ≥ 48, ≤ 52 % | 48.48 to 51.58 | 48.4 to 51.21 | 48.09 to 51.25 | 49.11 to 52.29 | extracted CFOA |
+| vdd_shift | ≤ 0.5 % | 0.3802 |  |  |  | extracted CFOA |
+| supply_current | ≤ 560 uA | 213.3 |  |  |  | extracted CFOA |
+| temp_drift | ≤ 3 (stretch) % | no value |  |  |  | not built |
+| ripple_50pf | ≤ 12 (stretch) mV | 9.012 | 8.957 | 8.919 | 9.12 | schematic |
+| trim_step | ≤ 1.2 % | 1.02 | 1.018 | 0.9803 | no value | extracted CFOA |
+| trim_monotonic | ≥ 0 % | 0.7368 | 0.7543 | 0.7728 | no value | extracted CFOA |
+| trim_down | ≥ 25 % | 26.11 | 26.37 | 25.91 | no value | extracted CFOA |
+| trim_up | ≥ 25 % | 28.19 | 28.23 | 28.13 | no value | extracted CFOA |
+| trim_step_mismatch | ≤ 1.2 % | 0.9891 to 1.034 |  |  |  | extracted CFOA |
+| trim_monotonic_mismatch | ≥ 0 % | 0.7171 to 0.7563 |  |  |  | extracted CFOA |
+| ota_pm_diff | ≥ 60 deg | 85.72 | 84.7 | 86.33 | 85.24 | schematic |
+| ota_pm_cm | ≥ 45 deg | 71.23 | 73.21 | 71.9 | 70.11 | schematic |
+| start_osc | ≤ 20 us | 4.625 | no value | 4.554 | no value | extracted CFOA |
+| start_cm | ≤ 50 mV | 1.422 | no value | 1.218 | no value | extracted CFOA |
+| model_p20 | ≤ 1.0 % | no value | no value | no value | no value | not built |
+| logic_bench_failures | ≤ 0 | 0 |  |  |  | RTL |
+| logic_bench_checks | ≥ 1 | 1521 |  |  |  | RTL |
+| logic_reset | ≤ 0 | 0 |  |  |  | RTL |
+| logic_route | ≤ 0 | no value |  |  |  | not built |
+| logic_setup | ≥ 0 ns | no value |  |  |  | not built |
+| logic_hold | ≥ 0 ns | no value |  |  |  | not built |
+| logic_derate | ≥ 5 % | no value |  |  |  | not built |
+| review_late_start | ≤ 0 | 0 |  |  |  | RTL |
+| review_error_flag | ≤ 0 | 0 |  |  |  | RTL |
+| review_clamp_tempco | ≤ 3 % | 3.508 |  |  |  | extracted CFOA |
+| cfoa_window_low | ≥ 0 mV | 179.8 | 21.82 | 232.8 | 184 | extracted CFOA |
+| cfoa_window_high | ≥ 0 mV | 384.9 | 21.5 | 102.9 | 690.1 | extracted CFOA |
+| cfoa_vz_high | ≥ 0.35, ≤ 0.40 V | 0.3503 | 0.3763 | 0.3775 | 0.3294 | extracted CFOA |
+| cfoa_vz_low | ≥ 0.35, ≤ 0.40 V | 0.3535 | 0.3805 | 0.384 | 0.3292 | extracted CFOA |
+| cfoa_vz_match | ≥ -2, ≤ 2 % | -0.9136 | -1.088 | -1.699 | 0.07039 | extracted CFOA |
+| clamp_pm_high_hold | ≥ 45 deg | 74.8 | 75.47 | 76.72 | 73.32 | extracted CFOA |
+| clamp_pm_high_peak | ≥ 45 deg | 89.82 | 89.64 | 90.73 | 88.91 | extracted CFOA |
+| clamp_pm_low_hold | ≥ 45 deg | 74.41 | 71.85 | 79.09 | 69.79 | extracted CFOA |
+| clamp_pm_low_peak | ≥ 45 deg | 87.18 | 86.04 | 90.89 | 83.67 | extracted CFOA |
+| cfoa_edge_rise | ≤ 200 ns | 151.6 | 142.3 | 192.5 | 126.3 | extracted CFOA |
+| cfoa_edge_fall | ≤ 200 ns | 146.4 | 139.9 | 182.9 | 123.6 | extracted CFOA |
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
-The real-number model, the logic's OpenROAD flow and the planted faults are not built yet. The sign-off part of that run took 27 minutes on 8 cores, and the whole of `.ci/run`
-on a clean clone of commit 5c7c7be took 33 minutes, over the 30 minutes that CI aims at. Most of
-it is the whole-circuit calibration, which runs the 64 MHz logic clock in d_cosim beside some 500
-transistors.
+The real-number model, the logic's OpenROAD flow and two of the four planted faults are not built
+yet. Several rows that the schematic met are now open: the flipped Z mirrors that narrowed the
+duty spread also lengthened each flip, the drawn core adds its wiring, and ngspice stops at more
+switching events at the cold corners (see the design failures). RUNTIME_NOTE
 
 ## CFOA layout
 
@@ -92,27 +102,27 @@ simulates the extracted core with its wiring capacitance. `make layout-plot` dra
 `doc/plots/cfoa_layout.png`.
 
 The rows between the resistors and the bias rows hold the flip loop: the Z mirrors, the X stage
-and the capacitors CCU, CCL, CB3 and CB4. A capacitor group has `-` as its bulk in the row table,
+and the capacitors CCU, CCL and CB4. A capacitor group has `-` as its bulk in the row table,
 so it gets no tie, tap or well, and its plates reach down to the channel below on short tabs. CB4
-sits beside MC4 in the row above the NMOS Z mirror and CB3 beside MC3 in the PMOS Z mirror's row.
+sits beside MC4 in the row above the NMOS Z mirror, and no other net runs under it.
 The flip-loop nets (Z, G3, G4, D3, D4, X, N1 and N2) get their Metal4 spines first, at the median
 of their terminals and with the columns on either side left free, and their Metal3 tracks get
 0.6 um more room on both sides. Tracks and spines are 0.2 um wide between their via pads.
 
 The wiring capacitance of a net is the sum of the C elements on it in the netlist that
 `signoff extract signoff/cfoa.toml cfoa` writes (`build/extracted/cfoa.spice`). On the present
-layout (111.6 x 213.6 um) they are:
+layout (111.6 x 212.3 um) they are:
 
 | Net | Wiring capacitance (fF) |
 |---|---|
-| Z | 39.6 |
-| G3 | 40.4 |
-| G4 | 49.1 |
-| D3 | 25.5 |
-| D4 | 34.1 |
-| X | 30.8 |
-| N1 | 23.0 |
-| N2 | 35.4 |
+| Z | 39.4 |
+| G3 | 37.2 |
+| G4 | 49.4 |
+| D3 | 18.1 |
+| D4 | 34.8 |
+| X | 31.7 |
+| N1 | 22.3 |
+| N2 | 36.0 |
 
 Note that these sums include more than wires. The kit's Magic extraction rules count a gate's poly
 area to the body as well. About 41 fF of G4 (the gates of MN4D and MN4Z, 16 by 2 um each) is to
@@ -125,10 +135,15 @@ The main job, the whole circuit calibrating its reference at the typical corner 
 
     make sim BENCH=cal CORNER=tt
 
-The tests, which build everything, run the project's own short tests and then the whole sign-off
-on every configuration in `signoff/` (about 33 minutes on 8 cores):
+The tests, which build everything (netlists, the logic's Verilator model and the drawn CFOA core),
+run the project's own short tests and the rule script on the core, and then the whole sign-off on
+every configuration in `signoff/` (RUNTIME_CHECK on 8 cores):
 
     make check
+
+Sweeps that are too long for CI are make targets of their own. `make crossings` runs each block's
+shortest bench once at the crossings of the specification's ranges (see Crossings below), and
+`make trim-full` simulates every trim code by transient.
 
 The kit's DRC runs inside `signoff`. Apart from it, `make rules` measures LU.b and the wide-metal
 spacing rules on the drawn CFOA core (`build/layout/cfoa.gds`, top cell `cfoa`) with our own
@@ -146,7 +161,8 @@ that it cannot read or measure. Run on a GDS of your own, it takes the file and 
 | TM2.bR | 5 um beside a TopMetal2 line wider than 5 um over a run above 50 um, inductors left out |
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with
-OSDI, xschem, Verilator, Icarus Verilog, tclsh and make, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+OSDI, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, tclsh and make, and the IHP
+SG13G2 PDK under `$PDK_ROOT`. `make layout-plot` also needs `$PYTHON_EXE` with the klayout module.
 `.ci/run` checks them and installs the Debian packages that are missing. The last line that
 `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. While rows stay on the
 pending list the verdict is SIGNOFF OPEN.
