@@ -89,6 +89,18 @@ Period linearity lost to the flipped Z mirrors
   made ngspice stop at the first time point of the duty bench at ss_cold, from rest, at every
   size tried (9, 12 and 17 um squares), so only CB4 went in.
 
+Trim range at the hot crossing
+  ``make crossings`` at ff devices, 125 C and 3.0 V gives trim_down 24.60 % against 25 %, with the
+  fit's intercept at 672 ns. The string was graded for the 445 ns intercept of the first circuit,
+  and the longer flip of the flipped Z mirrors and the drawn core takes a larger share of the
+  period at that crossing. Not mended yet: the string wants re-grading for the longer intercept,
+  which would also bring tt (now code 22) back near the mid code.
+
+Window bench without a low edge
+  At the two hot crossings X still follows Y at 0.5 V, the bottom of the window bench's sweep, so
+  the bench finds no low edge and gives no figure. The window is wide there, not short. Not
+  mended yet: the sweep should start lower.
+
 VZ that followed the resistor corners
   VZ is IREF's copy times an rppd, so it moves with the rppd corner and reads 0.327 V at ff_cold
   and 0.348 V at tt against 0.35 to 0.40 V. A cut that forced VREF across a 577 kohm rppd with an

@@ -88,7 +88,41 @@ Rows that are not met, and parts not built yet, are listed with their reasons in
 The real-number model, the logic's OpenROAD flow and two of the four planted faults are not built
 yet. Several rows that the schematic met are now open: the flipped Z mirrors that narrowed the
 duty spread also lengthened each flip, the drawn core adds its wiring, and ngspice stops at more
-switching events at the cold corners (see the design failures). RUNTIME_NOTE
+switching events at the cold corners (see the design failures). In the run named above the rows of
+`signoff/helka.toml` took 28 minutes (1664 s) on 8 cores. The whole of `.ci/run` on a clean clone
+of commit 0ff8808 with an empty HOME passed, with SIGNOFF PASS for the CFOA core and SIGNOFF OPEN
+for Helka, in 39 minutes, while `make crossings` ran beside it on three cores. That is over the
+30 minutes that CI aims at. Most of it is the whole-circuit calibration and the 80 duty runs.
+
+## Crossings
+
+Each block's shortest bench was run once, nominal devices, at ss_cold and at three crossings of
+the specification's ranges that the locked corners leave out: ff at 125 C and 3.0 V (ff_hot_low),
+ss devices with bcs resistors and capacitors at -40 C and 3.0 V (ss_bcs_cold), and ff devices with
+wcs passives at 125 C and 3.6 V (ff_wcs_hot). The corners are in `sweeps/crossings.toml`, and the
+run is `make crossings` (log in `build/crossings.log`). The figures below come from one such run
+on commit 0ff8808, with the extracted CFOA core and the other blocks as schematics.
+
+| Bench, figure | ss_cold | ff_hot_low | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|
+| window, margin low / high (mV) | 21.8 / 21.5 | no value | 92.5 / 92.7 | no value |
+| window, VZ high / low (V) | 0.376 / 0.380 | no value | 0.309 / 0.313 | no value |
+| clamp, least phase margin (deg) | 71.8 | 75.0 | 70.4 | 76.7 |
+| duty, nominal (%) | 49.61 | 49.82 | 49.87 | 50.03 |
+| duty, rise / fall of O (ns) | 142 / 140 | 180 / 168 | 132 / 128 | 188 / 180 |
+| loop, pm_diff / pm_cm (deg) | 84.7 / 73.2 | 86.8 / 68.0 | 85.6 / 70.4 | 86.1 / 71.5 |
+| start, osc_us / cm_mv | no value | 3.34 / 1.97 | no value | 4.40 / 2.41 |
+| fv, full scale (V) / linearity (% FS) | 1.314 / 0.060 | 0.908 / 0.009 | 0.883 / 0.004 | 1.347 / 0.082 |
+| trim, largest step / down / up (%) | 1.018 / 26.37 / 28.23 | 0.974 / 24.60 / 28.23 | 1.022 / 25.80 / 28.00 | 0.989 / 26.16 / 28.23 |
+
+Three things missed there. At ff_hot_low trim_down reads 24.60 % against 25 %, because the longer flip of the hot corner takes a larger share of the period than the
+string was graded for. At ss_bcs_cold VZ falls to 0.309 V, since it is IREF times an rppd and
+follows the resistor corner (the VZ rows are open for the same reason at ff_cold). At the two hot
+crossings the window bench finds no low edge, because X still follows Y at the bottom of the
+0.5 V sweep. That is a wide window, not a narrow one, but the bench gives no figure there. The
+start bench stops in ngspice at ss_cold and ss_bcs_cold in the supply ramp, as it does at the
+locked cold corners. None of these cases has been mended yet. They stay as rows of the sweep, and
+the trim and window misses are listed in the design failures.
 
 ## CFOA layout
 
@@ -137,7 +171,7 @@ The main job, the whole circuit calibrating its reference at the typical corner 
 
 The tests, which build everything (netlists, the logic's Verilator model and the drawn CFOA core),
 run the project's own short tests and the rule script on the core, and then the whole sign-off on
-every configuration in `signoff/` (RUNTIME_CHECK on 8 cores):
+every configuration in `signoff/` (about 30 to 40 minutes on 8 cores):
 
     make check
 
