@@ -33,7 +33,12 @@ Csq SQ 0 20f
 * The 64 MHz clock reaches only the logic, so it is made in the event domain by a gate that inverts
 * its own output every half period. An analog clock would add some twenty solver points a cycle.
 .model logic_in adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=1n fall_delay=1n
-.model logic_out dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=1n t_fall=1n
+* The logic's outputs are gates on VDDL, so their high level follows VDDL up the supply ramp: each
+* bit leaves the bridge as 0 or 1 and is scaled by VDDL. With a fixed high level the code lines
+* stood up to 0.4 V above VDDL in the ramp, and at ss_cold ngspice stopped there (see
+* the design failures).
+.model logic_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
+.model logic_flag dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=1n t_fall=1n
 .model clock_gate d_nand rise_delay=7.8125n fall_delay=7.8125n
 .model helka_logic d_cosim simulation="$ROOT/build/logic/helka_cal_cosim.so" delay=1n
 Vclock_on clock_on_level 0 PWL(0 0 1u 0 1.001u {vddl})
@@ -44,8 +49,16 @@ aclock [clock_on clk] clk clock_gate
 * each vector from its MSB: din = {sel_ext, trim_ext[5:0], ext, osc, rst_n, clk}, dout = {err, done, sel, trim[5:0]}
 acal [sel_ext ext5 ext4 ext3 ext2 ext1 ext0 ext osc rst_n clk]
 + [error ready select code5 code4 code3 code2 code1 code0] helka_logic
-abridge_out [code0 code1 code2 code3 code4 code5 select ready error]
-+ [code0_drive code1_drive code2_drive code3_drive code4_drive code5_drive select_drive done_level err_level] logic_out
+abridge_out [code0 code1 code2 code3 code4 code5 select]
++ [code0_bit code1_bit code2_bit code3_bit code4_bit code5_bit select_bit] logic_out
+abridge_flag [ready error] [done_level err_level] logic_flag
+Bcode0 code0_drive 0 V = v(code0_bit) * v(VDDL)
+Bcode1 code1_drive 0 V = v(code1_bit) * v(VDDL)
+Bcode2 code2_drive 0 V = v(code2_bit) * v(VDDL)
+Bcode3 code3_drive 0 V = v(code3_bit) * v(VDDL)
+Bcode4 code4_drive 0 V = v(code4_bit) * v(VDDL)
+Bcode5 code5_drive 0 V = v(code5_bit) * v(VDDL)
+Bselect select_drive 0 V = v(select_bit) * v(VDDL)
 Rcode0 code0_drive T0 1k
 Rcode1 code1_drive T1 1k
 Rcode2 code2_drive T2 1k
@@ -58,7 +71,10 @@ Rselect select_drive SELS 1k
 .control
 save v(SQ) v(VDDL) v(done_level) v(err_level) i(Vdd) i(Vddl)
 + v(code0_drive) v(code1_drive) v(code2_drive) v(code3_drive) v(code4_drive) v(code5_drive)
-tran 2n 150u 0 20n
+* A 10 ns maximum step: with 20 ns, at ff_cold Newton ran away at 3.79 us in the supply ramp, in
+* r3trim's fine-bit XOR and decoder while VDDL (0.5 V) crossed the level shifters' threshold,
+* and no retry recovered (see the design failures). It doubles the run time.
+tran 2n 150u 0 10n
 
 * code and flag where the run ends, against half the logic supply
 let last = length(time) - 1

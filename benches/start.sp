@@ -30,6 +30,13 @@ Rt1 T1 0 1k
 Rt0 T0 0 1k
 Rsels SELS 0 1k
 
+* The pump's non-overlap clock and r3trim's level shifters switch a chain of gates within one
+* step. Without a tighter truncation-error bound ngspice took 10 ns steps across such a chain at
+* ss_cold and ff_cold, Newton wandered for its 100 iterations and the PSP devices, which have no
+* voltage limiting, returned NaN; every retry then started from the NaN iterate (see the design
+* failures). trtol=1 makes the steps shorter where the circuit is switching, and nowhere else.
+.option trtol=1
+
 .control
 save v(SQ) v(VOUTP) v(VOUTN) v(VREF) v(VDDL)
 tran 5n 45u 0 10n

@@ -176,7 +176,9 @@ proc trim::main {} {
     measure::figure r3_code32_kohm [expr {[lindex $r3_values 32] / 1e3}]
     measure::figure r3_code63_kohm [expr {[lindex $r3_values 63] / 1e3}]
 
-    oscsim::start trim "code=32 sels=0 csens=10p"
+    # trtol=1: at ff_cold a code change ramped into the held transient switches r3trim's level
+    # shifters and selector within one step, and Newton ran away there (see the design failures)
+    oscsim::start trim "code=32 sels=0 csens=10p" [list ".option trtol=1"]
     if {[info exists env(TRIM_FULL)] && $env(TRIM_FULL)} {
         set codes {}
         for {set code 0} {$code < 64} {incr code} {

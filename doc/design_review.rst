@@ -132,11 +132,16 @@ together with one clean-clone CI run. Its findings are R10 to R14.
      - ngspice stops with "timestep too small" at a generator flip in ``start`` at tt, ss_cold and
        ff_cold, and in ``cal`` at ff_cold.
      - blocks start_osc, start_cm, ref_freq
-     - Not found. With ngspice's debug output every retry at the stop holds a NaN solution, which
-       no smaller step recovers, and the node named in the message is only the first in ngspice's
-       order. Nine circuit and solver changes (listed in the design failures) each moved the stop
-       to another switching event. The rows stay open.
-     - ``start`` at every corner: ``start`` now completes at tt (4.62 us) and ss_hot (4.55 us), and stops at ss_cold and ff_cold, as ``cal`` does.
+     - Found with hand runs under gdb (see the design failures): in a step across a switching
+       chain (the pump's non-overlap ring, r3trim's level shifters and tap selector) Newton
+       wandered for the 100 iterations that ngspice always allows, the kit's PSP 103, compiled
+       without voltage limiting, returned NaN near a kilovolt, and every retry started from that
+       NaN iterate. ``start`` and ``trim`` take trtol=1 and ``cal`` a 10 ns maximum step; the
+       calibration bench's code lines and the generator fixture's lines follow VDDL, and the
+       fixture's supplies rise through decoupling capacitors.
+     - ``start``, ``cal``, ``lin`` and ``trim`` at every corner. In hand runs of the sign-off decks
+       start_osc was 4.62, 4.42, 4.55 and 1.96 us at tt, ss_cold, ss_hot and ff_cold, and the
+       calibration gave 467.85 kHz at ss_cold (20 ns step) and 472.04 kHz at ff_cold.
    * - R12
      - The flipped-voltage-follower clamps of Z are feedback amplifiers, and no bench showed
        their stability.

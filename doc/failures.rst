@@ -170,16 +170,64 @@ Slow calibration at ss_cold
   there, but it stopped the start-up bench at 4.9 us at tt and failed the generator's operating
   point, so it is not used.
 
-Start-up stop at a switching event (open)
-  The "timestep too small" in the start bench is not a step-size matter. With `set ngdebug`
-  ngspice reports the solution as NaN ("node vdd is nan") at every retry, down to a step of
-  1e-19 s, so once one Newton iterate has gone to NaN no smaller step recovers. The ESD diode or
-  VDD node named in the message is only the first entry in ngspice's order. At tt the stop comes
-  in the step where the slicer's first stage (OUT1, then at 0.1 V) starts to flip during a rising
-  Z edge, just before the pump switches. The ff_cold stop at 4.59 us, in the supply ramp, comes
-  as OUT1 passes 0.6 V, so it is the same event. A restart from every node voltage saved 3.8 us
-  earlier stops at the same instant, so the tt stop can be reproduced in two minutes instead of
-  four.
+Start-up stop at a switching event
+  The "timestep too small" in the start, calibration and generator benches at ss_cold and ff_cold
+  came from a Newton iteration that ran away, and from ngspice starting every retry from where it
+  had stopped. Found in hand runs of the sign-off decks under gdb, with the processor trapping the
+  first invalid floating-point operation and a breakpoint on the PSP model's evaluation printing
+  the largest node voltages of every Newton iterate of the failing step:
+
+  - In ``start`` at ff_cold (step to 4.126 us) and ss_cold (step to 5.570 us) the failing step
+    was 5 to 10 ns long, in the supply ramp, while the slicer's output sat near mid-rail (0.37 V
+    of 1.48 V, 0.60 V of 1.67 V) and the pump's non-overlap clock, a ring of two NOR gates and
+    four inverters, was switching. Its nodes (P1, P1B, Q1, P2, P2B, N2) were the first to leave
+    the rails; after about 20 iterates they stood at hundreds of volts and the error had spread
+    into r3trim.
+  - ngspice raises any iteration limit below 100 to 100, so ``itl4`` cannot end such an attempt
+    early. The itl4=4 row of the table below stopped at the same instant for that reason; the
+    conclusion first drawn from it, that the NaN came within four iterates, was wrong.
+  - The kit's PSP 103 is compiled through OSDI without ``$limit``, so ngspice cannot limit its
+    terminal voltages between iterates as it does for its built-in devices. Near a kilovolt the
+    model takes the logarithm or square root of a negative number (trapped in ``eval_0`` of
+    psp103.osdi, on a PMOS of r3trim's fine-bit XOR with its drain at -716 V) and returns NaN.
+  - An OSDI device reads its voltages from the last iterate, so after the step is cut the retry
+    starts from NaN again, down to 1e-20 s. The ESD diode named in the message is only the first
+    device whose convergence test meets the NaN.
+
+  The operating point at time zero shows the same: its first iterates reach megavolts and a PSP
+  device returns NaN until gmin stepping takes over.
+
+  Fixes, each tried in hand runs of the sign-off decks with the extracted CFOA core:
+
+  - ``start``: ``.option trtol=1`` (truncation-error tolerance, default 7) shortens the steps
+    where the circuit is switching. The bench now completes at every corner: start_osc 4.62,
+    4.42, 4.55 and 1.96 us and start_cm 1.42, 0.94, 1.22 and 2.04 mV at tt, ss_cold, ss_hot and
+    ff_cold. It costs run time: 5.4 minutes at tt, 4 at ss_hot, 20 at ff_cold and 31 at ss_cold,
+    so the bench has a 45-minute time-out. A maximum step of 1 ns also got through at ff_cold
+    (32 minutes) but not at ss_cold within an hour; 2 ns and 3 ns stopped at ff_cold (12.9 and
+    9.25 us) and ss_cold (15.8 and 17.1 us).
+  - ``cal``: the logic's output bridges gave the code lines their final high level from time
+    zero, up to 0.4 V above VDDL in the ramp, so r3trim's level shifters saw inputs above their
+    own supply. At ss_cold the iterates first ran away in r3trim's tap selector (taps 9 to 14,
+    GBUS1, CS5_0, step to 6.163 us, VDD near 1.85 V) with the pump quiet. The code lines are now
+    the logic's bits scaled by VDDL, as gates on VDDL drive them. trtol=1 alone did not move the
+    stop at ss_cold (6.15 us) or at ff_cold (3.79 us). With the lines following VDDL the
+    calibration completes at ss_cold (code 7, 467.85 kHz). At ff_cold it still stopped at
+    3.79 us, with or without trtol=1, without the logic, and with the logic's clock started at
+    11 us: the iterates ran away in r3trim's XOR and decoder lines (E0, E1, FS4_0 to FS7_0, FEN0
+    to FEN6) at VDD 1.37 V, where VDDL (0.5 V) is near the level shifters' threshold, and then in
+    the slicer. The start bench crosses the same point with a 10 ns maximum step, and so does the
+    calibration bench with 10 ns instead of 20 ns: it completes at ff_cold (code 43, 472.04 kHz,
+    22 minutes) and at tt (code 22, 467.52 kHz, 17 minutes, against 468.60 kHz and 16.6 minutes
+    at 20 ns).
+  - Generator fixture (``lin``, ``trim``, ``vsup``, ``tempco``): a run from rest switched the
+    supplies on in the first step, and at ff_cold ``lin`` stopped at that first time point. The
+    supplies now have decoupling capacitors (50 nF on VDD and VDDL through the 2-ohm source
+    resistances, 1 nF on VREF) and rise with a 100 ns time constant, and the code and select
+    lines are scaled by VDDL as in ``cal``. ``lin`` then completes at ff_cold (period_lin
+    0.383 %). ``trim`` still stopped at ff_cold when a code change ramped into the held
+    transient (13.48 us, and 9.59 us in a mismatch sample); with trtol=1 in that bench as well
+    it completes, with every trim row met (largest step 1.035 %, down 26.07 %, up 28.19 %).
 
   Each of the changes below was tried in a hand run of the whole start bench at tt and at
   ff_cold. None of them got through, and each stop came at a different switching event: a Z
@@ -201,9 +249,6 @@ Start-up stop at a switching event (open)
   itl4=4                                                       not run     4.59 us
   ===========================================================  ==========  ===========
 
-  With itl4=4 the ff_cold run stops at the same instant, so the NaN appears within the first four
-  Newton iterations of an attempt, not after a long divergence.
-
   Things seen on the way that are not shown to be the cause: each Z edge drives the idle clamp's
   gain node past its rail through CCU or CCL (DL 0.17 V above VDD, DU 0.12 V below VSS at tt).
   In the pump both plates of a flying capacitor float between Q1 and Q2, and the switches'
@@ -214,7 +259,7 @@ Start-up stop at a switching event (open)
   as small as the saturation current of one diode from VSS to VDD (NaN with 3.8e-14 A or
   1.7e-16 A, none with 1e-14 A or without the diode), so the NaN comes from the Newton path
   running away, not from one model. DC sweeps of one rppd (to 3 kV) and one sg13_hv MOS (to
-  100 kV) give no NaN either. The rows start_osc and start_cm stay open.
+  100 kV) give no NaN either. These were the leads before the cause above was found.
 
 Reparsing the kit
   alterparam with reset parsed the kit's libraries again for every run. The command benches now

@@ -36,6 +36,8 @@ proc deck {harness best} {
     return [join [list \
         "d_cosim smoke test of helka_cal, best code $best" \
         ".param vdd=3.3 vddl=1.2" \
+        "* the logic supply, which scales the bench's code lines" \
+        "Vddl VDDL 0 {vddl}" \
         $harness \
         "* stand-in oscillator, twice as slow once the sensor is selected" \
         "Bphase 0 phase I = 1 / (2.12890625u * (1 + 0.009 * ($code - $best)) * (1 + u(v(SELS)-0.6)))" \

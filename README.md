@@ -121,8 +121,11 @@ follows the resistor corner (the VZ rows are open for the same reason at ff_cold
 crossings the window bench finds no low edge, because X still follows Y at the bottom of the
 0.5 V sweep. That is a wide window, not a narrow one, but the bench gives no figure there. The
 start bench stops in ngspice at ss_cold and ss_bcs_cold in the supply ramp, as it does at the
-locked cold corners. None of these cases has been mended yet. They stay as rows of the sweep, and
-the trim and window misses are listed in the design failures.
+locked cold corners. They stay as rows of the sweep, and the trim and window misses are listed in
+the design failures. Since that run the cause of the stops has been found (see the design failures,
+"Start-up stop at a switching event"): the start bench takes trtol=1, the calibration bench a 10 ns
+maximum step, and the generator fixture's supplies rise through decoupling capacitors. The
+crossings have not been run again since.
 
 ## CFOA layout
 
