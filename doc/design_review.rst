@@ -139,9 +139,9 @@ together with one clean-clone CI run. Its findings are R10 to R14.
        NaN iterate. ``start`` and ``trim`` take trtol=1 and ``cal`` a 10 ns maximum step; the
        calibration bench's code lines and the generator fixture's lines follow VDDL, and the
        fixture's supplies rise through decoupling capacitors.
-     - ``start``, ``cal``, ``lin`` and ``trim`` at every corner. In hand runs of the sign-off decks
-       start_osc was 4.62, 4.42, 4.55 and 1.96 us at tt, ss_cold, ss_hot and ff_cold, and the
-       calibration gave 467.85 kHz at ss_cold (20 ns step) and 472.04 kHz at ff_cold.
+     - ``start``, ``cal``, ``lin`` and ``trim`` at every corner. In the sign-off run of commit
+       90c73a6 (extracted CFOA core) start_osc was 4.62, 4.42, 4.55 and 1.96 us and ref_freq
+       467.5, 471.2, 467.8 and 472.0 kHz at tt, ss_cold, ss_hot and ff_cold.
    * - R12
      - The flipped-voltage-follower clamps of Z are feedback amplifiers, and no bench showed
        their stability.

@@ -203,7 +203,8 @@ Start-up stop at a switching event
     where the circuit is switching. The bench now completes at every corner: start_osc 4.62,
     4.42, 4.55 and 1.96 us and start_cm 1.42, 0.94, 1.22 and 2.04 mV at tt, ss_cold, ss_hot and
     ff_cold. It costs run time: 5.4 minutes at tt, 4 at ss_hot, 20 at ff_cold and 31 at ss_cold,
-    so the bench has a 45-minute time-out. A maximum step of 1 ns also got through at ff_cold
+    so the bench has a 45-minute time-out. The sign-off run of commit 90c73a6 gave the same
+    figures. A maximum step of 1 ns also got through at ff_cold
     (32 minutes) but not at ss_cold within an hour; 2 ns and 3 ns stopped at ff_cold (12.9 and
     9.25 us) and ss_cold (15.8 and 17.1 us).
   - ``cal``: the logic's output bridges gave the code lines their final high level from time
@@ -217,9 +218,10 @@ Start-up stop at a switching event
     11 us: the iterates ran away in r3trim's XOR and decoder lines (E0, E1, FS4_0 to FS7_0, FEN0
     to FEN6) at VDD 1.37 V, where VDDL (0.5 V) is near the level shifters' threshold, and then in
     the slicer. The start bench crosses the same point with a 10 ns maximum step, and so does the
-    calibration bench with 10 ns instead of 20 ns: it completes at ff_cold (code 43, 472.04 kHz,
-    22 minutes) and at tt (code 22, 467.52 kHz, 17 minutes, against 468.60 kHz and 16.6 minutes
-    at 20 ns).
+    calibration bench with 10 ns instead of 20 ns: in hand runs it completes at ff_cold (code 43,
+    472.04 kHz, 22 minutes), ss_cold (code 6, 471.24 kHz, 19 minutes), ss_hot (code 1,
+    467.84 kHz) and tt (code 22, 467.52 kHz, 17 minutes, against 468.60 kHz and 16.6 minutes at
+    20 ns), and the sign-off run of commit 90c73a6 gave the same frequencies to 0.1 kHz.
   - Generator fixture (``lin``, ``trim``, ``vsup``, ``tempco``): a run from rest switched the
     supplies on in the first step, and at ff_cold ``lin`` stopped at that first time point. The
     supplies now have decoupling capacitors (50 nF on VDD and VDDL through the 2-ohm source

@@ -27,9 +27,9 @@ note what went wrong on the way.
 
 ## Results
 
-The figures below are those of one run of `signoff run signoff/helka.toml`, whole, on commit
-5d313a2 in a clean clone, tabulated by `make results`. The circuit and the benches are the same on
-the commits after it, which change documents, the pending list and one search procedure. In that
+The figures below are those of one run of `signoff run signoff/helka.toml`, whole, by `.ci/run` on
+commit 90c73a6 in a clean clone with an empty HOME, tabulated by `make results` (`scripts/results.tcl`
+on that run's folder). The commits after it change documents and the wording of the pending list only. In that
 run every bench that holds the CFOA simulates the core extracted from its drawn layout
 (capacitance only), and the other blocks are their schematics with estimated wire loads. The
 Netlist column says which: "extracted CFOA" for a bench that holds the CFOA core, "schematic" for
@@ -40,27 +40,27 @@ clamp_ are the project's own, from the design review.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| main_tt | ≥ 462.95, ≤ 477.05 kHz | 468.6 |  |  |  | extracted CFOA |
-| ref_freq | ≥ 462.95, ≤ 477.05 kHz | 468.6 | no value | 468.7 | no value | extracted CFOA |
-| period_lin | ≤ 0.5 % | 0.4619 | 0.4871 | 0.8649 | no value | extracted CFOA |
-| period_intercept | reported ns | 603 | 569 | 623 | no value | extracted CFOA |
+| main_tt | ≥ 462.95, ≤ 477.05 kHz | 467.5 |  |  |  | extracted CFOA |
+| ref_freq | ≥ 462.95, ≤ 477.05 kHz | 467.5 | 471.2 | 467.8 | 472 | extracted CFOA |
+| period_lin | ≤ 0.5 % | 0.4621 | 0.487 | 0.8646 | 0.3831 | extracted CFOA |
+| period_intercept | reported ns | 603.1 | 569 | 623.1 | 607.5 | extracted CFOA |
 | fv_lin | ≤ 1.0 % FS | 0.02057 | 0.05973 | 0.07791 | 0.004097 | schematic |
 | fv_full_scale | ≥ 0.8 V | 1.096 | 1.314 | 1.353 | 0.8796 | schematic |
 | duty_5pf | ≥ 48, ≤ 52 % | 48.48 to 51.58 | 48.4 to 51.21 | 48.09 to 51.25 | 49.11 to 52.29 | extracted CFOA |
-| vdd_shift | ≤ 0.5 % | 0.3802 |  |  |  | extracted CFOA |
+| vdd_shift | ≤ 0.5 % | 0.3805 |  |  |  | extracted CFOA |
 | supply_current | ≤ 560 uA | 213.3 |  |  |  | extracted CFOA |
 | temp_drift | ≤ 3 (stretch) % | no value |  |  |  | not built |
 | ripple_50pf | ≤ 12 (stretch) mV | 9.012 | 8.957 | 8.919 | 9.12 | schematic |
-| trim_step | ≤ 1.2 % | 1.02 | 1.018 | 0.9803 | no value | extracted CFOA |
-| trim_monotonic | ≥ 0 % | 0.7368 | 0.7543 | 0.7728 | no value | extracted CFOA |
-| trim_down | ≥ 25 % | 26.11 | 26.37 | 25.91 | no value | extracted CFOA |
-| trim_up | ≥ 25 % | 28.19 | 28.23 | 28.13 | no value | extracted CFOA |
+| trim_step | ≤ 1.2 % | 1.02 | 1.018 | 0.9802 | 1.035 | extracted CFOA |
+| trim_monotonic | ≥ 0 % | 0.7366 | 0.7542 | 0.7725 | 0.7303 | extracted CFOA |
+| trim_down | ≥ 25 % | 26.11 | 26.38 | 25.91 | 26.07 | extracted CFOA |
+| trim_up | ≥ 25 % | 28.2 | 28.24 | 28.13 | 28.19 | extracted CFOA |
 | trim_step_mismatch | ≤ 1.2 % | 0.9891 to 1.034 |  |  |  | extracted CFOA |
-| trim_monotonic_mismatch | ≥ 0 % | 0.7171 to 0.7563 |  |  |  | extracted CFOA |
+| trim_monotonic_mismatch | ≥ 0 % | 0.7169 to 0.7561 |  |  |  | extracted CFOA |
 | ota_pm_diff | ≥ 60 deg | 85.72 | 84.7 | 86.33 | 85.24 | schematic |
 | ota_pm_cm | ≥ 45 deg | 71.23 | 73.21 | 71.9 | 70.11 | schematic |
-| start_osc | ≤ 20 us | 4.625 | no value | 4.554 | no value | extracted CFOA |
-| start_cm | ≤ 50 mV | 1.422 | no value | 1.218 | no value | extracted CFOA |
+| start_osc | ≤ 20 us | 4.624 | 4.424 | 4.553 | 1.959 | extracted CFOA |
+| start_cm | ≤ 50 mV | 1.423 | 0.9365 | 1.217 | 2.039 | extracted CFOA |
 | model_p20 | ≤ 1.0 % | no value | no value | no value | no value | not built |
 | logic_bench_failures | ≤ 0 | 0 |  |  |  | RTL |
 | logic_bench_checks | ≥ 1 | 1521 |  |  |  | RTL |
@@ -81,18 +81,20 @@ clamp_ are the project's own, from the design review.
 | clamp_pm_high_peak | ≥ 45 deg | 89.82 | 89.64 | 90.73 | 88.91 | extracted CFOA |
 | clamp_pm_low_hold | ≥ 45 deg | 74.41 | 71.85 | 79.09 | 69.79 | extracted CFOA |
 | clamp_pm_low_peak | ≥ 45 deg | 87.18 | 86.04 | 90.89 | 83.67 | extracted CFOA |
-| cfoa_edge_rise | ≤ 200 ns | 151.6 | 142.3 | 192.5 | 126.3 | extracted CFOA |
+| cfoa_edge_rise | ≤ 200 ns | 151.6 | 142.3 | 192.5 | 126.4 | extracted CFOA |
 | cfoa_edge_fall | ≤ 200 ns | 146.4 | 139.9 | 182.9 | 123.6 | extracted CFOA |
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
 The real-number model, the logic's OpenROAD flow and two of the four planted faults are not built
 yet. Several rows that the schematic met are now open: the flipped Z mirrors that narrowed the
-duty spread also lengthened each flip, the drawn core adds its wiring, and ngspice stops at more
-switching events at the cold corners (see the design failures). In the run named above the rows of
-`signoff/helka.toml` took 28 minutes (1664 s) on 8 cores. The whole of `.ci/run` on a clean clone
-of commit 0ff8808 with an empty HOME passed, with SIGNOFF PASS for the CFOA core and SIGNOFF OPEN
-for Helka, in 39 minutes, while `make crossings` ran beside it on three cores. That is over the
-30 minutes that CI aims at. Most of it is the whole-circuit calibration and the 80 duty runs.
+duty spread also lengthened each flip, and the drawn core adds its wiring. The simulation stops at
+the cold corners are mended (see the design failures, "Start-up stop at a switching event"), so the
+start-up, calibration, linearity and trim rows now have a figure at every corner. The run named
+above, the whole of `.ci/run` with SIGNOFF PASS for the CFOA core and SIGNOFF OPEN for Helka, took
+63 minutes on 8 cores (310 minutes of processor time), with other simulations sharing the machine
+for its first 15 minutes. That is about twice the 30 minutes that CI aims at. The longest runs are
+the start-up transient at ss_cold (about 31 minutes, at trtol=1), the calibration at each corner
+(17 to 22 minutes, at a 10 ns step) and the 80 duty runs.
 
 ## Crossings
 
@@ -168,13 +170,13 @@ from their gates in the same way.
 
 ## Running it
 
-The main job, the whole circuit calibrating its reference at the typical corner (about 15 minutes):
+The main job, the whole circuit calibrating its reference at the typical corner (about 17 minutes):
 
     make sim BENCH=cal CORNER=tt
 
 The tests, which build everything (netlists, the logic's Verilator model and the drawn CFOA core),
 run the project's own short tests and the rule script on the core, and then the whole sign-off on
-every configuration in `signoff/` (about 30 to 40 minutes on 8 cores):
+every configuration in `signoff/` (about an hour on 8 cores):
 
     make check
 
