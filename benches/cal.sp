@@ -73,7 +73,8 @@ save v(SQ) v(VDDL) v(done_level) v(err_level) i(Vdd) i(Vddl)
 + v(code0_drive) v(code1_drive) v(code2_drive) v(code3_drive) v(code4_drive) v(code5_drive)
 * A 10 ns maximum step: with 20 ns, at ff_cold Newton ran away at 3.79 us in the supply ramp, in
 * r3trim's fine-bit XOR and decoder while VDDL (0.5 V) crossed the level shifters' threshold,
-* and no retry recovered (see the design failures). It doubles the run time.
+* and no retry recovered (see the design failures). Hand runs took 17 minutes at tt (16.6 at 20 ns)
+* and 22 at ff_cold.
 tran 2n 150u 0 10n
 
 * code and flag where the run ends, against half the logic supply
