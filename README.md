@@ -29,7 +29,7 @@ note what went wrong on the way.
 
 The figures below are those of one run of `signoff run signoff/helka.toml`, whole, by `.ci/run` on
 commit 90c73a6 in a clean clone with an empty HOME, tabulated by `make results` (`scripts/results.tcl`
-on that run's folder). The commits after it change documents and the wording of the pending list only. In that
+on that run's folder). The commits after it change documents, comments and the wording of the pending list only. In that
 run every bench that holds the CFOA simulates the core extracted from its drawn layout
 (capacitance only), and the other blocks are their schematics with estimated wire loads. The
 Netlist column says which: "extracted CFOA" for a bench that holds the CFOA core, "schematic" for
