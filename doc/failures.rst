@@ -89,6 +89,19 @@ Period linearity lost to the flipped Z mirrors
   made ngspice stop at the first time point of the duty bench at ss_cold, from rest, at every
   size tried (9, 12 and 17 um squares), so only CB4 went in.
 
+  A third attempt doubled the bias that charges the mirror gates, from 0.25 to 0.5 uA (MKC3,
+  MKZ3, MSC4 and MSZ4 each two fingers, drawn in the core as MKC3 MKZ3 MKZ3 MKC3 and MSC4 MSZ4
+  MSZ4 MSC4). On the extracted core the lin bench gave 0.829 % at ss_hot (0.865 % before) and
+  0.430 % at tt (0.462 %), with the intercept at 629 and 601 ns: the flip barely shortened. The
+  duty cycle moved 2 % down at tt, and with MKZ3 re-centred (7.5 % wider than MKC3 instead of
+  15 %) the nominal duty read 49.33 % at tt, 49.16 % at ss_cold, 48.80 % at ss_hot and 50.11 % at
+  ff_cold: a spread of 1.31 % between the corners, against 1.03 % (49.44 to 50.47 %) in the
+  sign-off run of commit 90c73a6, which leaves no room for three sigma of mismatch (about 1.6 %)
+  inside 48 to 52 %. The
+  change was taken out again. Three attempts leave period_lin at ss_hot unmet; the delay part of
+  the period, about 600 ns at every corner, is set by the strong-inversion Z mirrors that the duty
+  cycle needs, and the weak-inversion mirrors that gave 0.25 to 0.35 % failed duty_5pf.
+
 Trim range at the hot crossing
   ``make crossings`` at ff devices, 125 C and 3.0 V gives trim_down 24.60 % against 25 %, with the
   fit's intercept at 672 ns. The string was graded for the 445 ns intercept of the first circuit,
@@ -98,8 +111,10 @@ Trim range at the hot crossing
 
 Window bench without a low edge
   At the two hot crossings X still follows Y at 0.5 V, the bottom of the window bench's sweep, so
-  the bench finds no low edge and gives no figure. The window is wide there, not short. Not
-  mended yet: the sweep should start lower.
+  the bench found no low edge and gave no figure. The window is wide there, not short. The sweep
+  now starts at 0.1 V. At the four locked corners every figure of the bench came out the same as
+  before; at ff_hot_low and ff_wcs_hot the low edge is at 0.474 and 0.483 V, margins of 407 and
+  321 mV (runs of the window bench alone, with the extracted CFOA core).
 
 VZ that followed the resistor corners
   VZ is IREF's copy times an rppd, so it moves with the rppd corner and reads 0.327 V at ff_cold
