@@ -17,7 +17,7 @@ Rzf ZF Z 1e12
 
 .control
 set noaskquit
-dc vy 0.5 2.9 0.005
+dc vy 0.1 2.9 0.005
 let gain_x = deriv(v(x)) / deriv(v(y))
 meas dc zhigh find v(z) at=1.9
 meas dc zlow find v(z) at=0.7

@@ -2,12 +2,16 @@
 # Types out cells/r3trim.sch, the graded R3 string with its tap selector, and prints the code table.
 #   tclsh cells/r3trim_gen.tcl
 
-# Grading. The generator's period is a line in R1 || R3 that does not pass through zero: the trim
-# bench at tt fits R1 = 137 k and an intercept of 445 ns, 0.209 of the 2128 ns target. The string
-# is graded so that the period, not R1 || R3, moves by a constant ratio a code.
-set r1 137e3
-set period_offset 0.209
-set r3_mid 82.7e3
+# Grading. The generator's period is a line in R1 || R3 that does not pass through zero. The mid
+# code takes the R3 that this line gives for the 2128 ns target, so that tt calibrates near code 32
+# and the slow and fast corners keep range on both sides. The line is the trim bench's fit at tt
+# with the extracted CFOA core, taken twice: with the string graded for 82.7 k it fitted R1 =
+# 147 k and 602 ns, and with the string graded from that fit (67.1 k) R1 = 143.6 k and 559 ns,
+# 0.263 of the target, with the mid code at 2143 ns. The string is graded so that the period,
+# not R1 || R3, moves by a constant ratio a code.
+set r1 143.6e3
+set period_offset 0.263
+set r3_mid 66.18e3
 set mid_code 32
 set step_down_pct 1.0
 set step_up_pct 0.82

@@ -102,12 +102,24 @@ Period linearity lost to the flipped Z mirrors
   the period, about 600 ns at every corner, is set by the strong-inversion Z mirrors that the duty
   cycle needs, and the weak-inversion mirrors that gave 0.25 to 0.35 % failed duty_5pf.
 
-Trim range at the hot crossing
-  ``make crossings`` at ff devices, 125 C and 3.0 V gives trim_down 24.60 % against 25 %, with the
+Trim range at the hot crossing, and a string graded for the old intercept
+  ``make crossings`` at ff devices, 125 C and 3.0 V gave trim_down 24.60 % against 25 %, with the
   fit's intercept at 672 ns. The string was graded for the 445 ns intercept of the first circuit,
   and the longer flip of the flipped Z mirrors and the drawn core takes a larger share of the
-  period at that crossing. Not mended yet: the string wants re-grading for the longer intercept,
-  which would also bring tt (now code 22) back near the mid code.
+  period. The mid code had drifted too: in the sign-off run of commit 90c73a6 tt calibrated at
+  code 22 and ss_hot at code 1, one code from the end of the range, and the lin bench at ss_hot
+  found even code 0 0.8 % slower than the target. The string was graded again from the trim
+  bench's fit at tt, twice (see ``cells/r3trim_gen.tcl``): the mid code went from 82.7 to 66.2 k.
+  In runs of the trim bench alone with the extracted CFOA core the mid code then ran at 2128.4 ns
+  at tt against 2127.7 ns, with 27.3 % down and 28.9 % up, and ss_hot and ff_cold kept 26.7 and
+  27.4 % down; the lin bench found code 32 at tt, and the calibration bench ended at code 12 and
+  470.95 kHz at ss_hot (with the first of the two gradings, 67.1 k). At ff devices, 125 C and
+  3.0 V the eight simulated codes give 26.28 % down and 28.3 % up, but the trim bench gives no
+  figure there: its period line in R1 || R3 misses a simulated code by 0.456 %, over the 0.15 %
+  that the bench allows before it fills in the other codes from the line. The tap switches'
+  on-resistance, highest at hot, fast and 3.0 V, is a larger share of the shorter string, and
+  the line does not hold. Not mended: that crossing stays without trim figures (see the
+  overview's crossings table).
 
 Window bench without a low edge
   At the two hot crossings X still follows Y at 0.5 V, the bottom of the window bench's sweep, so
@@ -147,7 +159,8 @@ Floating reference capacitor
 R3 centring and range
   The first string put the mid code 12 % slow at tt and reached only about 22 % down. The period
   is a line in R1 || R3 with a large intercept, so the string is now graded for constant period
-  steps with that intercept, and centred from the trim bench at tt.
+  steps with that intercept, and centred from the trim bench at tt (graded again for the longer
+  intercept of the drawn core, see "Trim range at the hot crossing" above).
 
 R3 switches that moved with the supply
   The NMOS on-resistance of the tap and group switches changed by 170 ohm between 3.0 and 3.6 V,
