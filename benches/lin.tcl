@@ -38,7 +38,10 @@ proc lin::ten_first {a b} {
 proc lin::main {} {
     variable target
     variable sensors
-    oscsim::start lin "code=32 sels=0 csens=10p"
+    # trtol=1, as in the trim bench: at ff_cold a code change of the search ramped into the held
+    # transient switches r3trim's level shifters and selector within one step, and Newton ran away
+    # there ("timestep too small" at the sensor pad's diode, sign-off run of commit f5a5d60)
+    oscsim::start lin "code=32 sels=0 csens=10p" [list ".option trtol=1"]
     set found [search::nearest lin::reference_period $target]
     set code [dict get $found code]
     measure::figure trim_code $code

@@ -50,15 +50,17 @@ Findings
      - Budget of 60 ns an edge and 5 ns a period over supply. Not met yet. The Z mirrors' gate
        poles sat inside the regeneration loop and each edge took about 290 ns. Shorter mirrors
        brought that to about 200 ns and the supply shift from 0.527 % to 0.351 %. The trim string
-       is graded for the remaining intercept of the period line (about 440 ns), which keeps
-       trim_down.
+       is graded for the remaining intercept of the period line, which keeps trim_down: first
+       about 440 ns, and since the flipped Z mirrors and the drawn core about 560 ns at tt.
      - ``trim`` and ``vsup`` at tt, in Results of the project overview.
    * - R5
      - Trim selection on the CX side loads CX and leaves too little range, and tt calibrates far
        from the mid code.
      - blocks trim_up, trim_down, ref_freq
-     - Taps selected on the O side, string graded and centred from the trim bench at tt.
-     - ``trim`` at tt: mid code 2127.9 ns against 2127.7 ns. ``cal`` at every corner, in Results
+     - Taps selected on the O side, string graded and centred from the trim bench at tt, and
+       graded again when the drawn core's longer flip had moved tt to code 22 and ss_hot to code 1.
+     - ``trim`` at tt, in a run of the bench alone on commit f5a5d60 with the extracted CFOA
+       core: mid code 2128.4 ns against 2127.7 ns. ``cal`` at every corner, in Results
        of the project overview. A transient sweep of the codes at tt (``make trim-full``) found
        steps of up to 1.34 % at the group boundaries, which a DC table misses. The fine bits are
        now reflected in odd groups, and the trim bench simulates both sides of three boundaries.

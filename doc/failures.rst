@@ -230,9 +230,12 @@ Start-up stop at a switching event
   - ``start``: ``.option trtol=1`` (truncation-error tolerance, default 7) shortens the steps
     where the circuit is switching. The bench now completes at every corner: start_osc 4.62,
     4.42, 4.55 and 1.96 us and start_cm 1.42, 0.94, 1.22 and 2.04 mV at tt, ss_cold, ss_hot and
-    ff_cold. It costs run time: 5.4 minutes at tt, 4 at ss_hot, 20 at ff_cold and 31 at ss_cold,
-    so the bench has a 45-minute time-out. The sign-off run of commit 90c73a6 gave the same
-    figures. A maximum step of 1 ns also got through at ff_cold
+    ff_cold. It cost run time: 5.4 minutes at tt, 4 at ss_hot, 20 at ff_cold and 31 at ss_cold,
+    and the bench had a 45-minute time-out. The sign-off run of commit 90c73a6 gave the same
+    figures. Most of that time went to reordering the matrix, as in the calibration bench, and
+    with ``.option pivtol=1e-20`` hand runs of the same decks took 4.6 minutes at ss_cold, 6.8 at
+    ff_cold and 4.9 at tt with the same figures (osc_us 20 ps shorter at ff_cold); the bench now
+    has the default time-out. A maximum step of 1 ns also got through at ff_cold
     (32 minutes) but not at ss_cold within an hour; 2 ns and 3 ns stopped at ff_cold (12.9 and
     9.25 us) and ss_cold (15.8 and 17.1 us).
   - ``cal``: the logic's output bridges gave the code lines their final high level from time

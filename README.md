@@ -103,31 +103,33 @@ the specification's ranges that the locked corners leave out: ff at 125 C and 3.
 ss devices with bcs resistors and capacitors at -40 C and 3.0 V (ss_bcs_cold), and ff devices with
 wcs passives at 125 C and 3.6 V (ff_wcs_hot). The corners are in `sweeps/crossings.toml`, and the
 run is `make crossings` (log in `build/crossings.log`). The figures below come from one such run
-on commit 0ff8808, with the extracted CFOA core and the other blocks as schematics.
+on commit f5a5d60 (8 minutes 46 seconds on 8 cores), with the extracted CFOA core and the other
+blocks as schematics.
 
 | Bench, figure | ss_cold | ff_hot_low | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|
-| window, margin low / high (mV) | 21.8 / 21.5 | no value | 92.5 / 92.7 | no value |
-| window, VZ high / low (V) | 0.376 / 0.380 | no value | 0.309 / 0.313 | no value |
+| window, margin low / high (mV) | 21.8 / 21.5 | 406.7 / 277.0 | 92.5 / 92.7 | 320.8 / 700.6 |
+| window, VZ high / low (V) | 0.376 / 0.380 | 0.313 / 0.320 | 0.309 / 0.313 | 0.394 / 0.397 |
+| window, VZ match (%) | -1.09 | -2.06 | -1.30 | -0.62 |
 | clamp, least phase margin (deg) | 71.8 | 75.0 | 70.4 | 76.7 |
-| duty, nominal (%) | 49.61 | 49.82 | 49.87 | 50.03 |
-| duty, rise / fall of O (ns) | 142 / 140 | 180 / 168 | 132 / 128 | 188 / 180 |
+| duty, nominal (%) | 49.64 | 49.93 | 49.99 | 50.47 |
+| duty, rise / fall of O (ns) | 141 / 139 | 181 / 171 | 130 / 125 | 187 / 177 |
 | loop, pm_diff / pm_cm (deg) | 84.7 / 73.2 | 86.8 / 68.0 | 85.6 / 70.4 | 86.1 / 71.5 |
-| start, osc_us / cm_mv | no value | 3.34 / 1.97 | no value | 4.40 / 2.41 |
+| start, osc_us / cm_mv | 3.54 / 0.84 | 2.02 / 1.97 | 3.01 / 1.02 | 4.91 / 2.41 |
 | fv, full scale (V) / linearity (% FS) | 1.314 / 0.060 | 0.908 / 0.009 | 0.883 / 0.004 | 1.347 / 0.082 |
-| trim, largest step / down / up (%) | 1.018 / 26.37 / 28.23 | 0.974 / 24.60 / 28.23 | 1.022 / 25.80 / 28.00 | 0.989 / 26.16 / 28.23 |
+| trim, largest step / down / up (%) | 1.080 / 27.73 / 29.08 | no value | 1.033 / 27.00 / 28.59 | 1.027 / 27.11 / 28.98 |
 
-Three things missed there. At ff_hot_low trim_down reads 24.60 % against 25 %, because the longer flip of the hot corner takes a larger share of the period than the
-string was graded for. At ss_bcs_cold VZ falls to 0.309 V, since it is IREF times an rppd and
-follows the resistor corner (the VZ rows are open for the same reason at ff_cold). At the two hot
-crossings the window bench finds no low edge, because X still follows Y at the bottom of the
-0.5 V sweep. That is a wide window, not a narrow one, but the bench gives no figure there. The
-start bench stops in ngspice at ss_cold and ss_bcs_cold in the supply ramp, as it does at the
-locked cold corners. They stay as rows of the sweep, and the trim and window misses are listed in
-the design failures. Since that run the cause of the stops has been found (see the design failures,
-"Start-up stop at a switching event"): the start bench takes trtol=1, the calibration bench a 10 ns
-maximum step, and the generator fixture's supplies rise through decoupling capacitors. The
-crossings have not been run again since.
+Three things miss there, and they stay as cases of the sweep. VZ is IREF times an rppd and follows
+the resistor corner, so it falls to 0.309 V at ss_bcs_cold and 0.313 V at ff_hot_low, and the
+match of the two levels reads -2.06 % at ff_hot_low against +-2 % (the VZ rows are open at
+ff_cold for the same reason). At ff_hot_low the trim bench gives no figure: its period line in
+R1 ‖ R3 misses a simulated code by 0.456 %, over the 0.15 % it allows before filling in the
+other codes from the line. Its eight simulated codes there give 26.28 % down and 28.3 % up, and
+steps of 0.93, 0.93 and 0.81 % across the three group boundaries (see the design failures, "Trim
+range at the hot crossing"). The run before the string was graded again (commit fd82859) gave
+trim_down 24.60 % there. Since the start bench took trtol=1 and pivtol=1e-20 it completes at
+every crossing, and since the window bench sweeps from 0.1 V it finds the low edge at the hot
+crossings.
 
 ## CFOA layout
 
