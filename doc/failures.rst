@@ -261,6 +261,13 @@ Start-up stop at a switching event
     0.383 %). ``trim`` still stopped at ff_cold when a code change ramped into the held
     transient (13.48 us, and 9.59 us in a mismatch sample); with trtol=1 in that bench as well
     it completes, with every trim row met (largest step 1.035 %, down 26.07 %, up 28.19 %).
+    Once the string was graded again, ``lin`` stopped at ff_cold in the sign-off run of commit
+    f5a5d60 in the same way (14.67 us, resuming after a code change of its search towards code
+    55, "timestep too small" at the sensor pad's ESD diode). It takes trtol=1 as well; in runs of
+    the bench alone it then completes at ff_cold (code 55, 0.361 %), and gives 0.448 % at tt
+    (0.458 % without), 0.480 % at ss_cold (0.492 %) and 0.916 % at ss_hot (0.922 %), at 6.4 to 8
+    minutes a run; with pivtol=1e-20 too, as in the start bench, 5.3 to 6.7 minutes with the same
+    figures.
 
   Each of the changes below was tried in a hand run of the whole start bench at tt and at
   ff_cold. None of them got through, and each stop came at a different switching event: a Z

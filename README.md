@@ -28,10 +28,10 @@ note what went wrong on the way.
 ## Results
 
 The figures below are those of one run of `signoff run signoff/helka.toml`, whole, by `.ci/run` on
-commit 90c73a6 in a clean clone with an empty HOME, tabulated by `make results` (`scripts/results.tcl`
-on that run's folder). The commits after it change documents, comments and the wording of the pending list only. In that
-run every bench that holds the CFOA simulates the core extracted from its drawn layout
-(capacitance only), and the other blocks are their schematics with estimated wire loads. The
+commit 4f4e5bd in a clean clone with an empty HOME, tabulated by `make results` (`scripts/results.tcl`
+on that run's folder). The commit after it changes documents and the wording of the pending list
+only. In that run every bench that holds the CFOA simulates the core extracted from its drawn
+layout (capacitance only), and the other blocks are their schematics with estimated wire loads. The
 Netlist column says which: "extracted CFOA" for a bench that holds the CFOA core, "schematic" for
 the converter benches, which do not. A range is the least and greatest of the mismatch samples,
 and for duty_5pf the mean minus and plus three sigma of 20 samples. "no value" means the run gave
@@ -40,27 +40,27 @@ clamp_ are the project's own, from the design review.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| main_tt | ≥ 462.95, ≤ 477.05 kHz | 467.5 |  |  |  | extracted CFOA |
-| ref_freq | ≥ 462.95, ≤ 477.05 kHz | 467.5 | 471.2 | 467.8 | 472 | extracted CFOA |
-| period_lin | ≤ 0.5 % | 0.4621 | 0.487 | 0.8646 | 0.3831 | extracted CFOA |
-| period_intercept | reported ns | 603.1 | 569 | 623.1 | 607.5 | extracted CFOA |
+| main_tt | ≥ 462.95, ≤ 477.05 kHz | 470.2 |  |  |  | extracted CFOA |
+| ref_freq | ≥ 462.95, ≤ 477.05 kHz | 470.2 | 468.5 | 471.7 | 471.1 | extracted CFOA |
+| period_lin | ≤ 0.5 % | 0.4482 | 0.4799 | 0.9161 | 0.3613 | extracted CFOA |
+| period_intercept | reported ns | 616.1 | 574.6 | 622.1 | 627.5 | extracted CFOA |
 | fv_lin | ≤ 1.0 % FS | 0.02057 | 0.05973 | 0.07791 | 0.004097 | schematic |
 | fv_full_scale | ≥ 0.8 V | 1.096 | 1.314 | 1.353 | 0.8796 | schematic |
-| duty_5pf | ≥ 48, ≤ 52 % | 48.48 to 51.58 | 48.4 to 51.21 | 48.09 to 51.25 | 49.11 to 52.29 | extracted CFOA |
-| vdd_shift | ≤ 0.5 % | 0.3805 |  |  |  | extracted CFOA |
+| duty_5pf | ≥ 48, ≤ 52 % | 48.45 to 51.82 | 48.21 to 51.33 | 48.1 to 51.76 | 49.14 to 52.52 | extracted CFOA |
+| vdd_shift | ≤ 0.5 % | 0.3873 |  |  |  | extracted CFOA |
 | supply_current | ≤ 560 uA | 213.3 |  |  |  | extracted CFOA |
 | temp_drift | ≤ 3 (stretch) % | no value |  |  |  | not built |
 | ripple_50pf | ≤ 12 (stretch) mV | 9.012 | 8.957 | 8.919 | 9.12 | schematic |
-| trim_step | ≤ 1.2 % | 1.02 | 1.018 | 0.9802 | 1.035 | extracted CFOA |
-| trim_monotonic | ≥ 0 % | 0.7366 | 0.7542 | 0.7725 | 0.7303 | extracted CFOA |
-| trim_down | ≥ 25 % | 26.11 | 26.38 | 25.91 | 26.07 | extracted CFOA |
-| trim_up | ≥ 25 % | 28.2 | 28.24 | 28.13 | 28.19 | extracted CFOA |
-| trim_step_mismatch | ≤ 1.2 % | 0.9891 to 1.034 |  |  |  | extracted CFOA |
-| trim_monotonic_mismatch | ≥ 0 % | 0.7169 to 0.7561 |  |  |  | extracted CFOA |
+| trim_step | ≤ 1.2 % | 1.036 | 1.08 | 1.012 | 1.067 | extracted CFOA |
+| trim_monotonic | ≥ 0 % | 0.785 | 0.7778 | 0.8001 | 0.7609 | extracted CFOA |
+| trim_down | ≥ 25 % | 27.31 | 27.73 | 26.72 | 27.39 | extracted CFOA |
+| trim_up | ≥ 25 % | 28.88 | 29.08 | 28.86 | 28.87 | extracted CFOA |
+| trim_step_mismatch | ≤ 1.2 % | 1.027 to 1.077 |  |  |  | extracted CFOA |
+| trim_monotonic_mismatch | ≥ 0 % | 0.769 to 0.7979 |  |  |  | extracted CFOA |
 | ota_pm_diff | ≥ 60 deg | 85.72 | 84.7 | 86.33 | 85.24 | schematic |
 | ota_pm_cm | ≥ 45 deg | 71.23 | 73.21 | 71.9 | 70.11 | schematic |
-| start_osc | ≤ 20 us | 4.624 | 4.424 | 4.553 | 1.959 | extracted CFOA |
-| start_cm | ≤ 50 mV | 1.423 | 0.9365 | 1.217 | 2.039 | extracted CFOA |
+| start_osc | ≤ 20 us | 3.343 | 3.541 | 3.209 | 3.015 | extracted CFOA |
+| start_cm | ≤ 50 mV | 1.421 | 0.844 | 1.302 | 2.079 | extracted CFOA |
 | model_p20 | ≤ 1.0 % | no value | no value | no value | no value | not built |
 | logic_bench_failures | ≤ 0 | 0 |  |  |  | RTL |
 | logic_bench_checks | ≥ 1 | 1521 |  |  |  | RTL |
@@ -71,7 +71,7 @@ clamp_ are the project's own, from the design review.
 | logic_derate | ≥ 5 % | no value |  |  |  | not built |
 | review_late_start | ≤ 0 | 0 |  |  |  | RTL |
 | review_error_flag | ≤ 0 | 0 |  |  |  | RTL |
-| review_clamp_tempco | ≤ 3 % | 3.508 |  |  |  | extracted CFOA |
+| review_clamp_tempco | ≤ 3 % | 3.441 |  |  |  | extracted CFOA |
 | cfoa_window_low | ≥ 0 mV | 179.8 | 21.82 | 232.8 | 184 | extracted CFOA |
 | cfoa_window_high | ≥ 0 mV | 384.9 | 21.5 | 102.9 | 690.1 | extracted CFOA |
 | cfoa_vz_high | ≥ 0.35, ≤ 0.40 V | 0.3503 | 0.3763 | 0.3775 | 0.3294 | extracted CFOA |
@@ -81,20 +81,27 @@ clamp_ are the project's own, from the design review.
 | clamp_pm_high_peak | ≥ 45 deg | 89.82 | 89.64 | 90.73 | 88.91 | extracted CFOA |
 | clamp_pm_low_hold | ≥ 45 deg | 74.41 | 71.85 | 79.09 | 69.79 | extracted CFOA |
 | clamp_pm_low_peak | ≥ 45 deg | 87.18 | 86.04 | 90.89 | 83.67 | extracted CFOA |
-| cfoa_edge_rise | ≤ 200 ns | 151.6 | 142.3 | 192.5 | 126.4 | extracted CFOA |
-| cfoa_edge_fall | ≤ 200 ns | 146.4 | 139.9 | 182.9 | 123.6 | extracted CFOA |
+| cfoa_edge_rise | ≤ 200 ns | 149.1 | 141 | 192.6 | 124.9 | extracted CFOA |
+| cfoa_edge_fall | ≤ 200 ns | 141.9 | 138.6 | 180.8 | 120.2 | extracted CFOA |
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
 The real-number model, the logic's OpenROAD flow and two of the four planted faults are not built
 yet. Several rows that the schematic met are now open: the flipped Z mirrors that narrowed the
 duty spread also lengthened each flip, and the drawn core adds its wiring. The simulation stops at
 the cold corners are mended (see the design failures, "Start-up stop at a switching event"), so the
-start-up, calibration, linearity and trim rows now have a figure at every corner. The run named
-above, the whole of `.ci/run` with SIGNOFF PASS for the CFOA core and SIGNOFF OPEN for Helka, took
-63 minutes on 8 cores (310 minutes of processor time), with other simulations sharing the machine
-for its first 15 minutes. That is about twice the 30 minutes that CI aims at. The longest runs are
-the start-up transient at ss_cold (about 31 minutes, at trtol=1), the calibration at each corner
-(17 to 22 minutes, at a 10 ns step) and the 80 duty runs.
+start-up, calibration, linearity and trim rows have a figure at every corner. The R3 string is
+graded for the drawn core's longer intercept, so tt calibrates at code 32 and ss_hot at code 12
+(they were at codes 22 and 1, one code from the end of the range).
+
+The run named above, the whole of `.ci/run` with SIGNOFF PASS for the CFOA core and SIGNOFF OPEN
+for Helka, took 36 minutes 35 seconds on 8 cores (278 minutes of processor time), with nothing
+else running. That is still over the 30 minutes that CI aims at. The start-up bench, which took 31
+minutes at ss_cold when the solver kept reordering its matrix, now takes at most 6 minutes a
+corner with pivtol=1e-20. What remains is simulation time: the 84 duty runs (84 minutes of
+processor time), the calibration at each corner (74 minutes, up to 21 minutes a run, at a 10 ns
+step), the 9 trim runs (52 minutes) and the linearity bench (26 minutes). Those four alone would
+take about 29.5 minutes on 8 cores if they were packed without a gap, and all the benches about
+35 minutes. The figures are from the run folders' file times.
 
 ## Crossings
 
@@ -178,7 +185,7 @@ The main job, the whole circuit calibrating its reference at the typical corner 
 
 The tests, which build everything (netlists, the logic's Verilator model and the drawn CFOA core),
 run the project's own short tests and the rule script on the core, and then the whole sign-off on
-every configuration in `signoff/` (about an hour on 8 cores):
+every configuration in `signoff/` (about 37 minutes on 8 cores):
 
     make check
 
