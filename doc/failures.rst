@@ -97,10 +97,10 @@ Period linearity lost to the flipped Z mirrors
   15 %) the nominal duty read 49.33 % at tt, 49.16 % at ss_cold, 48.80 % at ss_hot and 50.11 % at
   ff_cold: a spread of 1.31 % between the corners, against 1.03 % (49.44 to 50.47 %) in the
   sign-off run of commit 90c73a6, which leaves no room for three sigma of mismatch (about 1.6 %)
-  inside 48 to 52 %. The
-  change was taken out again. Three attempts leave period_lin at ss_hot unmet; the delay part of
-  the period, about 600 ns at every corner, is set by the strong-inversion Z mirrors that the duty
-  cycle needs, and the weak-inversion mirrors that gave 0.25 to 0.35 % failed duty_5pf.
+  inside 48 to 52 %. The change was taken out again. Three attempts leave period_lin at ss_hot
+  unmet; the delay part of the period, about 600 ns at every corner, is set by the
+  strong-inversion Z mirrors that the duty cycle needs, and the weak-inversion mirrors that gave
+  0.25 to 0.35 % failed duty_5pf.
 
 Trim range at the hot crossing, and a string graded for the old intercept
   ``make crossings`` at ff devices, 125 C and 3.0 V gave trim_down 24.60 % against 25 %, with the
