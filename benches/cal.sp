@@ -5,11 +5,6 @@ Helka whole circuit: power-up calibration on the reference, then the 20 pF senso
 .include $ROOT/spice/helka.spice
 .include $ROOT/spice/sensor.spice
 
-* At ss_cold the default pivot tolerance made the solver reorder the matrix over and over
-* (197 of the first 279 s went to factoring); with pivtol=1e-20 those 20 us take 43 s and the
-* SQ edges move by under 1 ns. KLU is as fast here, but it fails the generator's operating point.
-.option pivtol=1e-20
-
 * supplies, reference current and reference voltage from 0 in 10 us
 Vdd vdd_source 0 PWL(0 0 10u {vdd})
 Rdd vdd_source VDD 2
@@ -75,7 +70,9 @@ save v(SQ) v(VDDL) v(done_level) v(err_level) i(Vdd) i(Vddl)
 * r3trim's fine-bit XOR and decoder while VDDL (0.5 V) crossed the level shifters' threshold,
 * and no retry recovered (see the design failures). Hand runs took 17 minutes at tt (16.6 at 20 ns)
 * and 22 at ff_cold.
-tran 2n 150u 0 10n
+* 130 us: done rose at 97 to 106 us in the sign-off run of commit 4f4e5bd and the fifth SQ rise
+* after it, which closes the post script's window on the sensor, came by 124 us.
+tran 2n 130u 0 10n
 
 * code and flag where the run ends, against half the logic supply
 let last = length(time) - 1

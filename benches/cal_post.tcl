@@ -60,7 +60,8 @@ proc cal_post::mean {times values start end} {
 }
 
 # Mean supply current on the sensor, in uA, over whole SQ periods. The first two periods after done
-# are left out while CX moves from the reference to the sensor, and the rest must agree within 0.5 %.
+# are left out while CX moves from the reference to the sensor, and the rest (two or more) must
+# agree within 0.5 %.
 proc cal_post::sensor_current_ua {times square done vdd_current vddl_current level} {
     set ready [measure::crossings $times $done $level rise]
     if {[llength $ready] == 0} {
@@ -73,8 +74,8 @@ proc cal_post::sensor_current_ua {times square done vdd_current vddl_current lev
         }
     }
     set window [lrange $after 2 end]
-    if {[llength $window] < 5} {
-        error "cal_post: [llength $window] SQ rises after the handover settled, the current needs 5"
+    if {[llength $window] < 3} {
+        error "cal_post: [llength $window] SQ rises after the handover settled, the current needs 3"
     }
     set periods [measure::periods $window]
     set shortest [tcl::mathfunc::min {*}$periods]

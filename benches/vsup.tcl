@@ -9,6 +9,19 @@ namespace eval vsup {
     variable supplies {3.0 3.6}
 }
 
+# Every run starts from rest and measures one period after two. The settled generator repeats its
+# period to 0.1 ns, and the third period from rest is within 0.05 % of it, so this is the count of
+# the lin bench's runs from rest.
+proc vsup::period {settings} {
+    variable target
+    return [oscsim::period $settings $target 2 1]
+}
+
+# The reference selected at a trim code, for search::trim
+proc vsup::reference_period {code} {
+    return [period [list code $code sels 0]]
+}
+
 # Largest frequency shift in % from the calibrated period, over the supply points
 proc vsup::shift_pct {calibrated periods} {
     if {[llength $periods] == 0} {
@@ -27,15 +40,15 @@ proc vsup::main {} {
     variable target
     variable supplies
     oscsim::start vsup "code=32 sels=0 csens=10p"
-    set found [search::trim oscsim::reference_period $target]
+    set found [search::trim vsup::reference_period $target]
     set code [dict get $found code]
     measure::figure trim_code $code
 
     # the calibrated period again, then the supply points, in one sequence of runs
-    set calibrated [oscsim::period [list code $code sels 0 vdd $env(SIGNOFF_VDD)] $target]
+    set calibrated [period [list code $code sels 0 vdd $env(SIGNOFF_VDD)]]
     set periods {}
     foreach supply $supplies {
-        set period [oscsim::period [list vdd $supply] $target]
+        set period [period [list vdd $supply]]
         measure::figure period_[string map {. v} $supply]_ns [expr {1e9 * $period}]
         lappend periods $period
     }

@@ -293,11 +293,6 @@ proc oscsim::stop {} {
     }
 }
 
-# The reference selected at a trim code, for search::trim
-proc oscsim::reference_period {code} {
-    return [oscsim::period [list code $code sels 0] [expr {1.0 / 470e3}]]
-}
-
 # Runs a command bench's main when the script is run, not sourced; a failure ends ngspice and exits 1
 proc oscsim::main {script main} {
     global argv0

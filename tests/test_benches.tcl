@@ -33,7 +33,8 @@ lassign [test_square 2e-6 0.7e-6 8] times values
 check "duty of a 35 % square" {[near [duty_post::duty_pct $times $values 0.6 2e-6] 35.0 0.05]}
 lassign [test_square 2e-6 1.3e-6 8] times values
 check "duty of a 65 % square" {[near [duty_post::duty_pct $times $values 0.6 2e-6] 65.0 0.05]}
-check_error "duty with too few periods" {duty_post::duty_pct $times $values 0.6 14e-6} "*need 5*"
+check_error "duty with too few periods" {duty_post::duty_pct $times $values 0.6 14e-6} "*need 2*"
+check "duty over one whole period" {[near [duty_post::duty_pct $times $values 0.6 12e-6] 65.0 0.05]}
 
 # O-like square, 0.9 to 1.7 V, 100 ns rising and 50 ns falling ramps
 set times {}

@@ -74,8 +74,10 @@ check "mean of unequal steps" {[near [cal_post::mean {0 1 3} {2 4 0} 0 3] [expr 
 check_error "done never rises" {cal_post::reference_khz $times $square [lrepeat [llength $times] 0.0] 0.6} "*done never rises*"
 lassign [cal_post_waveform 1e-6] times_late square_late done_late
 check_error "done far from the last rise" {cal_post::reference_khz $times_late $square_late $done_late 0.6} "*quarter period*"
-lassign [cal_post_waveform 60e-9 3] times_short square_short done_short vdd_short vddl_short
-check_error "too few sensor periods" {cal_post::sensor_current_ua $times_short $square_short $done_short $vdd_short $vddl_short 0.6} "*needs 5*"
+lassign [cal_post_waveform 60e-9 2] times_short square_short done_short vdd_short vddl_short
+check_error "too few sensor periods" {cal_post::sensor_current_ua $times_short $square_short $done_short $vdd_short $vddl_short 0.6} "*needs 3*"
+lassign [cal_post_waveform 60e-9 3] times_two square_two done_two vdd_two vddl_two
+check "sensor current over two settled periods" {[near [cal_post::sensor_current_ua $times_two $square_two $done_two $vdd_two $vddl_two 0.6] 150.0 0.01]}
 check_error "window outside the data" {cal_post::mean {0 1} {0 1} 0.5 2} "*outside the data*"
 
 # the whole script on files, as signoff runs it
