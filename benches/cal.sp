@@ -5,6 +5,11 @@ Helka whole circuit: power-up calibration on the reference, then the 20 pF senso
 .include $ROOT/spice/helka.spice
 .include $ROOT/spice/sensor.spice
 
+* At ss_cold the default pivot tolerance made the solver reorder the matrix over and over
+* (197 of the first 279 s went to factoring); with pivtol=1e-20 those 20 us take 43 s and the
+* SQ edges move by under 1 ns. KLU is as fast here, but it fails the generator's operating point.
+.option pivtol=1e-20
+
 * supplies, reference current and reference voltage from 0 in 10 us
 Vdd vdd_source 0 PWL(0 0 10u {vdd})
 Rdd vdd_source VDD 2

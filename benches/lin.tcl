@@ -41,7 +41,9 @@ proc lin::main {} {
     # trtol=1, as in the trim bench: at ff_cold a code change of the search ramped into the held
     # transient switches r3trim's level shifters and selector within one step, and Newton ran away
     # there ("timestep too small" at the sensor pad's diode, sign-off run of commit f5a5d60).
-    oscsim::start lin "code=32 sels=0 csens=10p" [list ".option trtol=1"]
+    # pivtol=1e-20 as in the start bench: in runs of the bench alone it took 5.3 to 6.7 minutes
+    # a corner instead of 6.4 to 8.0, with the same figures to every printed digit
+    oscsim::start lin "code=32 sels=0 csens=10p" [list ".option trtol=1" ".option pivtol=1e-20"]
     set found [search::nearest lin::reference_period $target]
     set code [dict get $found code]
     measure::figure trim_code $code

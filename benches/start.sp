@@ -36,6 +36,11 @@ Rsels SELS 0 1k
 * voltage limiting, returned NaN; every retry then started from the NaN iterate (see the design
 * failures). trtol=1 makes the steps shorter where the circuit is switching, and nowhere else.
 .option trtol=1
+* With the default pivot tolerance the solver reordered the matrix again and again, as in the cal
+* bench. With pivtol=1e-20, hand runs of the sign-off decks of commit 90c73a6 took 4.6 minutes at
+* ss_cold (31 in its sign-off run), 6.8 at ff_cold (20) and 4.9 at tt (5.5); osc_us and cm_mv came
+* out the same to every printed digit at tt and ss_cold, and osc_us 20 ps shorter at ff_cold.
+.option pivtol=1e-20
 
 .control
 save v(SQ) v(VOUTP) v(VOUTN) v(VREF) v(VDDL)
