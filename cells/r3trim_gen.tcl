@@ -25,6 +25,14 @@ set end_ohm_metres 70e-6
 set length_grid 0.01e-6
 set head_piece_max 25e-6
 
+# The last head pieces are rhigh of their rppd twins' value at 27 C. Their negative TC takes out
+# most of the period's rise when hot (rppd's own TC and the slower flip). The same TC in R2 moved
+# the duty cycle at ss_cold more than ten times as much, so it stays out of the CFOA core.
+set head_rhigh_pieces 2
+set rhigh_sheet_ohms 1360
+set rhigh_end_ohm_metres 160e-6
+set rhigh_grid 0.005e-6
+
 # Switches and logic. The NMOS carries the path over the whole O swing and its on-resistance
 # falls with VDD, so it is wide. The PMOS helps only near the top of the swing, and its junctions
 # to the VDD well load the string and O with a capacitance that moves with VDD, so it is narrow.
@@ -45,6 +53,13 @@ proc resistor_length {ohms} {
 proc resistor_ohms {length} {
     global res_width sheet_ohms end_ohm_metres
     expr {$end_ohm_metres / $res_width + $sheet_ohms * $length / ($res_width + 6e-9)}
+}
+
+# rhigh of the same width and value at 27 C (the kit's model narrows it by 80 nm)
+proc rhigh_length {ohms} {
+    global res_width rhigh_sheet_ohms rhigh_end_ohm_metres rhigh_grid
+    set length [expr {($ohms - $rhigh_end_ohm_metres / $res_width) * ($res_width - 80e-9) / $rhigh_sheet_ohms}]
+    return [expr {round($length / $rhigh_grid) * $rhigh_grid}]
 }
 
 # Period ratio of each code to the mid code, and the R3 that gives it
@@ -134,9 +149,9 @@ proc mos {kind name x y drain gate source bulk size} {
     }
 }
 
-proc resistor {name x y plus minus length} {
+proc resistor {name x y plus minus length {model rppd}} {
     global res_width
-    emit "C {sg13g2_pr/rppd.sym} $x $y 0 0 {name=$name w=$res_width l=[format %.4g $length] model=rppd body=VSS spiceprefix=X b=0 m=1}"
+    emit "C {sg13g2_pr/$model.sym} $x $y 0 0 {name=$name w=$res_width l=[format %.4g $length] model=$model body=VSS spiceprefix=X b=0 m=1}"
     label $x [expr {$y - 30}] $plus
     label $x [expr {$y + 30}] $minus
 }
@@ -235,11 +250,18 @@ foreach {prefix low_bit enable_name y_base} {F 0 FEN 0 C 3 CEN 500} {
 set string_y 1700
 note "graded string from B (CX) to tap 63, w = [expr {$res_width * 1e6}] um for matching" -200 [expr {$string_y - 120}]
 set node B
+set head_rhigh_length [rhigh_length [resistor_ohms $head_length]]
 for {set piece 0} {$piece < $head_pieces} {incr piece} {
     set next [expr {$piece == $head_pieces - 1 ? "TAP0" : "HEAD$piece"}]
-    resistor RH$piece [expr {-200 + 80 * $piece}] [expr {$string_y - 200}] $node $next $head_length
+    set x [expr {-200 + 80 * $piece}]
+    if {$piece < $head_pieces - $head_rhigh_pieces} {
+        resistor RH$piece $x [expr {$string_y - 200}] $node $next $head_length
+    } else {
+        resistor RH$piece $x [expr {$string_y - 200}] $node $next $head_rhigh_length rhigh
+    }
     set node $next
 }
+note "RH[expr {$head_pieces - $head_rhigh_pieces}] to RH[expr {$head_pieces - 1}] are rhigh for the period's temperature drift" -200 [expr {$string_y - 320}]
 for {set tap 1} {$tap < 64} {incr tap} {
     resistor RS$tap [expr {-200 + 100 * $tap}] $string_y TAP[expr {$tap - 1}] TAP$tap [lindex $lengths $tap]
 }

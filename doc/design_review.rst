@@ -102,7 +102,9 @@ Findings
      - stretch row temp_drift
      - Flipped-voltage-follower clamps with a 0.1 uA bias from IREF. Before the Z mirrors were
        shortened (R4) the period moved by 5.1 % at 125 C. The drift comes mostly from the slow
-       flip, not from the clamp current.
+       flip and rppd's own TC, not from the clamp current, and with the flipped Z mirrors it read
+       3.44 % at 125 C. Two of the six head pieces of the R3 string are now rhigh, whose negative
+       TC takes most of it out (1.57 % in a run of the tempco bench alone).
      - Row ``review_clamp_tempco`` of ``tempco`` at tt, in Results of the project
        overview.
 

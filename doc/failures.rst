@@ -183,6 +183,36 @@ Tap string size
   and a group switch joins the bus to A. The cell has 296 MOS devices, 70 resistors and six level
   shifters.
 
+Period drift over temperature
+  At the mid code, 10 pF and tt the reference period read 2128.6 ns at 27 C, 1.62 % less at -40 C
+  and 3.44 % more at 125 C, over the 3 % of review_clamp_tempco. By the resistor model rppd's own
+  TC gives about 31 ns of the 73 ns rise, and the flip, slower when hot, the rest. The first
+  attempt drew five of R2's 23 segments, at the VREF end, in rhigh (0.5 x 6.22 um, 20.45 kohm at
+  27 C like the rppd segment). In hand runs of the tempco bench on its sign-off netlist, with the
+  extracted CFOA core and those segments changed, the drift fell to -0.25 and +1.57 %. The period
+  moved by only 0.37 % per % of R2, because the delay part does not follow R2. At ss_cold, where
+  rhigh's wcs corner and the cold add up, R2 came out 7.3 % larger, and in hand runs of the duty
+  bench on the same netlist the nominal duty cycle fell from 49.64 to 49.56 %. The spread between
+  the four corners grew from 1.01 to 1.10 points, which duty_5pf cannot afford. With all of R2 in
+  rppd and 7.3 % longer the duty cycle at ss_cold was the same 49.56 %, so it is R2's value and not
+  the material. The change was not taken.
+
+  With two rhigh segments instead of five, about the least that meets the row, the same hand runs
+  gave -1.06 and +2.70 %, and 49.60 % at ss_cold, a spread of 1.05 points. The spread grows with
+  the rhigh share of R2, so no TC in R2 keeps it, and R2 was left as it is.
+
+  The third attempt put the TC in R3's head, outside the core. R3 moves the period more (0.46 %
+  per % at the mid code), and a head 7.3 % longer at ss_cold moved the duty cycle by only
+  0.006 points. The last two of the head's six pieces are rhigh of 1 x 3.875 um, each 5.89 kohm at
+  27 C like its rppd twin, so the code table is unchanged. With the r3trim schematic generated
+  again and the extracted CFOA core, the tempco bench alone gave 2128.3 ns, -0.25 and +1.57 %, and
+  the duty bench 49.63 % at ss_cold and 50.65 % at ff_cold. Hand runs on the same netlists gave
+  49.98 % at tt and 49.81 % at ss_hot, a spread of 1.025 points against 1.013. The trim bench (hand
+  runs) gave 27.30 % down and 28.87 % up at tt, 27.41 and 29.56 % at ss_hot (26.72 and 28.86 %
+  before) and 27.47 and 28.94 % at ff_cold. At ss_cold, where the head is a third longer, it gave
+  25.63 and 27.21 % against 27.73 and 29.08 % before. No step exceeded 1.073 %. The lin bench at
+  ss_hot gave 0.912 % against 0.916 % (code 14 against 12). The window bench does not contain R3. The change was taken (see the Results of the project overview for the sign-off run).
+
 Simulation
 ----------
 
@@ -360,6 +390,36 @@ Slow generator command benches
   its figures within 0.04 points, and lin 3.2 minutes against 7.8, on the same code (3) and with
   lin_err_pct at 0.73773 against 0.73780. This is over the 0.5 % of period_lin in both versions,
   so the miss is not the bench change.
+
+CI over its 30 minutes
+  The CI run of commit 4f4e5bd took 36.6 minutes on 8 cores, 278 minutes of processor time. The
+  per-point cost of the generator is set by its PSP devices, so a run is only shorter when it
+  simulates less time. The duty, cal and start runs now stop where their figures are read, and
+  the vsup bench measures one period after two from rest, as lin does.
+
+  ======================  ================  ================
+  Bench                   Before            After
+  ======================  ================  ================
+  duty                    12 us, 5 rises    8 us, 2 rises
+  cal                     150 us            130 us
+  start                   45 us             41 us
+  vsup                    3 settling, 3     2 settling, 1
+  ======================  ================  ================
+
+  In the CI run of commit 4f4e5bd every whole period after 3 us gave the same duty to 0.001 %,
+  and the sensor periods after the calibration agreed to 0.01 ns from the first one. Hand runs of
+  the new decks (signoff sim, one bench and corner at a time, extracted core) gave duty_pct
+  within 0.0001 points, edge times within 0.03 ns, the same ref_freq_khz, idd_ua within 0.0001 uA,
+  and the same osc_us and cm_mv (duty at all four corners, cal at tt and ff_cold, start at ss_cold
+  and ff_cold). vsup gave shift_pct 0.38631 % against 0.38728 %.
+
+  Two wider changes failed. pivtol=1e-20 in the configuration's options, for every bench, left the
+  fv bench without an operating point after its first reset at ss_cold and ss_bcs_cold (make
+  crossings on commit 6a4f566), so it stays in the generator benches that were measured with it.
+  reltol=1e-3 made the generator runs about a quarter shorter, but it stopped the cal bench at tt
+  and ff_cold and the start bench at ss_cold at the sensor pad's ESD diode, and moved period_lin
+  at ss_hot from 0.916 to 0.924 %. A 9 or 12 ns maximum step in the duty bench changed its run
+  time by under 10 %, because the steps are set by the flips and not by the limit.
 
 Converter
 ---------
