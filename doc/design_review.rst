@@ -131,9 +131,9 @@ together with one clean-clone CI run. Its findings are R10 to R14.
      - Both Z mirrors now run in strong inversion with their input drains held near the rails by
        common-gate devices (MC3, MC4) that carry a 0.25 uA bias, and twins of the bias sources
        take that current back out of Z. See the review of this change below (M1 to M4).
-     - ``duty`` with 20 samples at every corner: in the sign-off run of commit 4f4e5bd (extracted
-       core, string graded again) met at tt (48.45 to 51.82 %), ss_cold (48.21 to 51.33 %) and
-       ss_hot (48.10 to 51.76 %), and 49.14 to 52.52 % at ff_cold, so the row stays open after
+     - ``duty`` with 20 samples at every corner: in the sign-off run of commit 124dc23 (extracted
+       core, string graded again) met at tt (48.45 to 51.81 %), ss_cold (48.22 to 51.30 %) and
+       ss_hot (48.11 to 51.79 %), and 49.14 to 52.52 % at ff_cold, so the row stays open after
        three recorded attempts (see the design failures).
    * - R11
      - ngspice stops with "timestep too small" at a generator flip in ``start`` at tt, ss_cold and
@@ -166,7 +166,7 @@ together with one clean-clone CI run. Its findings are R10 to R14.
      - The ``duty`` bench prints the 10 to 90 % rise and fall times of O, rows
        ``cfoa_edge_rise`` and ``cfoa_edge_fall`` at 200 ns at most. The VZ rows stay open, see
        the pending list.
-     - In the sign-off run of commit 4f4e5bd (extracted core) the rise takes 125 to 193 ns and the fall 120 to 181 ns, slowest at ss_hot. By the same measure the first circuit took about 100 ns at tt on its schematic, so the new mirrors and the drawn core made the edges slower, though inside 200 ns.
+     - In the sign-off run of commit 124dc23 (extracted core) the rise takes 125 to 193 ns and the fall 120 to 181 ns, slowest at ss_hot. By the same measure the first circuit took about 100 ns at tt on its schematic, so the new mirrors and the drawn core made the edges slower, though inside 200 ns.
    * - R14
      - ``lin`` takes 7 to 8 minutes a run and ``trim`` 5 minutes (9 runs), over the plan's
        3 minutes, and the extracted core will cost more.
@@ -177,12 +177,13 @@ together with one clean-clone CI run. Its findings are R10 to R14.
        4.0 minutes, with every period within 0.03 %. ``duty`` runs at a 6 ns maximum step
        (68 to 55 s). ``start`` spent most of its 31 minutes at ss_cold reordering the matrix;
        with pivtol=1e-20 in ``start``, ``duty`` and ``lin`` (same figures in hand runs) it takes
-       at most 6 minutes a corner. Not met: ``lin`` needs trtol=1 since the string was graded
-       again (6 to 7 minutes a run), and the duty, calibration, trim and linearity runs alone
-       hold about 236 minutes of processor time.
-     - ``.ci/run`` on a clean clone of commit 4f4e5bd: 36 minutes 35 seconds on 8 cores (278
-       minutes of processor time), against 63 minutes for commit 90c73a6. Over the 30-minute
-       aim.
+       at most 6 minutes a corner. The duty runs end at 8 us and read one settled period, the
+       calibration ends at 130 us and the start-up run at 41 us, where their figures are read,
+       and ``vsup`` measures one period after two from rest (see the design failures, "CI over
+       its 30 minutes").
+     - ``.ci/run`` on a clean clone of commit 124dc23: 29 minutes 6 seconds on 8 cores (217
+       minutes of processor time), against 36 minutes 35 seconds for commit 4f4e5bd and 63
+       minutes for commit 90c73a6.
 
 Review of the Z mirror change
 -----------------------------
@@ -225,7 +226,7 @@ diodes. It was withdrawn, and the circuit that went in is the reviewer's own sug
      - minor
      - Edge times are printed and held at 200 ns at most (R13). G4 and G3 are charged by the
        0.25 uA bias alone when the mirror current rises, so the edges did get slower.
-     - In the sign-off run of commit 4f4e5bd (extracted core) the rise takes 125 to 193 ns and the fall 120 to 181 ns, slowest at ss_hot. By the same measure the first circuit took about 100 ns at tt on its schematic, so the new mirrors and the drawn core made the edges slower, though inside 200 ns.
+     - In the sign-off run of commit 124dc23 (extracted core) the rise takes 125 to 193 ns and the fall 120 to 181 ns, slowest at ss_hot. By the same measure the first circuit took about 100 ns at tt on its schematic, so the new mirrors and the drawn core made the edges slower, though inside 200 ns.
    * - M4
      - Mean +- 3 sigma inside 48 to 52 % at sigma 0.6 % leaves the mean only 0.2 % of room, and
        other sources of spread are left about 0.35 % rms.
@@ -233,9 +234,9 @@ diodes. It was withdrawn, and the circuit that went in is the reviewer's own sug
      - The X-stage twins M3 and M6 grew from 5 to 32 um2, the NMOS mirror to 64 um2, and the
        twin that takes the PMOS side's bias out of Z is 15 % wider, which centres the mean on
        the drawn core.
-     - ``duty`` with 20 samples at every corner: in the sign-off run of commit 4f4e5bd (extracted
-       core, string graded again) met at tt (48.45 to 51.82 %), ss_cold (48.21 to 51.33 %) and
-       ss_hot (48.10 to 51.76 %), and 49.14 to 52.52 % at ff_cold, so the row stays open after
+     - ``duty`` with 20 samples at every corner: in the sign-off run of commit 124dc23 (extracted
+       core, string graded again) met at tt (48.45 to 51.81 %), ss_cold (48.22 to 51.30 %) and
+       ss_hot (48.11 to 51.79 %), and 49.14 to 52.52 % at ff_cold, so the row stays open after
        three recorded attempts (see the design failures).
 
 Review of the boost capacitors
@@ -261,9 +262,9 @@ mirror alone.
        50.54 to 51.05 % at nominal), which would put mean + 3 sigma near 52.5 % there.
      - blocks duty_5pf at ff_cold
      - MKZ3 recentres the mean on the drawn core.
-     - ``duty`` with 20 samples at every corner: in the sign-off run of commit 4f4e5bd (extracted
-       core, string graded again) met at tt (48.45 to 51.82 %), ss_cold (48.21 to 51.33 %) and
-       ss_hot (48.10 to 51.76 %), and 49.14 to 52.52 % at ff_cold, so the row stays open after
+     - ``duty`` with 20 samples at every corner: in the sign-off run of commit 124dc23 (extracted
+       core, string graded again) met at tt (48.45 to 51.81 %), ss_cold (48.22 to 51.30 %) and
+       ss_hot (48.11 to 51.79 %), and 49.14 to 52.52 % at ff_cold, so the row stays open after
        three recorded attempts (see the design failures).
    * - B2
      - G4 carries twice the gate area of G3, yet both capacitors were 12 um squares. At a flip
@@ -272,7 +273,7 @@ mirror alone.
      - medium
      - CB4 alone, 13 um square. CB3 went out, because it also made ngspice stop at the first time
        point of the duty bench at ss_cold (see the design failures).
-     - In the sign-off run of commit 4f4e5bd (extracted core) the rise takes 125 to 193 ns and the fall 120 to 181 ns, slowest at ss_hot. By the same measure the first circuit took about 100 ns at tt on its schematic, so the new mirrors and the drawn core made the edges slower, though inside 200 ns.
+     - In the sign-off run of commit 124dc23 (extracted core) the rise takes 125 to 193 ns and the fall 120 to 181 ns, slowest at ss_hot. By the same measure the first circuit took about 100 ns at tt on its schematic, so the new mirrors and the drawn core made the edges slower, though inside 200 ns.
    * - B3
      - The schematic had the capacitors before the layout did, so LVS of the core would fail.
      - blocks the cfoa configuration

@@ -119,7 +119,9 @@ Trim range at the hot crossing, and a string graded for the old intercept
   that the bench allows before it fills in the other codes from the line. The tap switches'
   on-resistance, highest at hot, fast and 3.0 V, is a larger share of the shorter string, and
   the line does not hold. Not mended: that crossing stays without trim figures (see the
-  overview's crossings table).
+  overview's crossings table). With the rhigh pieces in the string's head (see "Period drift over
+  temperature") make crossings on commit 124dc23 gave 29.38 % down and 30.18 % up from the
+  simulated codes there, and a miss of 0.654 % by the line.
 
 Window bench without a low edge
   At the two hot crossings X still follows Y at 0.5 V, the bottom of the window bench's sweep, so
@@ -185,33 +187,35 @@ Tap string size
 
 Period drift over temperature
   At the mid code, 10 pF and tt the reference period read 2128.6 ns at 27 C, 1.62 % less at -40 C
-  and 3.44 % more at 125 C, over the 3 % of review_clamp_tempco. By the resistor model rppd's own
-  TC gives about 31 ns of the 73 ns rise, and the flip, slower when hot, the rest. The first
-  attempt drew five of R2's 23 segments, at the VREF end, in rhigh (0.5 x 6.22 um, 20.45 kohm at
-  27 C like the rppd segment). In hand runs of the tempco bench on its sign-off netlist, with the
-  extracted CFOA core and those segments changed, the drift fell to -0.25 and +1.57 %. The period
-  moved by only 0.37 % per % of R2, because the delay part does not follow R2. At ss_cold, where
-  rhigh's wcs corner and the cold add up, R2 came out 7.3 % larger, and in hand runs of the duty
-  bench on the same netlist the nominal duty cycle fell from 49.64 to 49.56 %. The spread between
-  the four corners grew from 1.01 to 1.10 points, which duty_5pf cannot afford. With all of R2 in
-  rppd and 7.3 % longer the duty cycle at ss_cold was the same 49.56 %, so it is R2's value and not
-  the material. The change was not taken.
+  and 3.44 % more at 125 C, over the 3 % of review_clamp_tempco. By the resistor model rppd's own TC
+  gives about 31 ns of the 73 ns rise, and the flip, slower when hot, the rest. The first attempt
+  drew five of R2's 23 segments, at the VREF end, in rhigh (0.5 x 6.22 um, 20.45 kohm at 27 C like
+  the rppd segment). In hand runs of the tempco bench on its sign-off netlist, with the extracted
+  CFOA core and those segments changed, the drift fell to -0.25 and +1.57 %. The period moved by
+  only 0.37 % per % of R2, because the delay part does not follow R2. At ss_cold, where rhigh's wcs
+  corner and the cold add up, R2 came out 7.3 % larger, and in hand runs of the duty bench on the
+  same netlist the nominal duty cycle fell from 49.64 to 49.56 %. The spread between the four
+  corners grew from 1.01 to 1.10 points, which duty_5pf cannot afford. With all of R2 in rppd and
+  7.3 % longer the duty cycle at ss_cold was the same 49.56 %, so it is R2's value and not the
+  material. The change was not taken.
 
   With two rhigh segments instead of five, about the least that meets the row, the same hand runs
-  gave -1.06 and +2.70 %, and 49.60 % at ss_cold, a spread of 1.05 points. The spread grows with
-  the rhigh share of R2, so no TC in R2 keeps it, and R2 was left as it is.
+  gave -1.06 and +2.70 %, and 49.60 % at ss_cold, a spread of 1.05 points. The spread grows with the
+  rhigh share of R2, so no TC in R2 keeps it, and R2 was left as it is.
 
-  The third attempt put the TC in R3's head, outside the core. R3 moves the period more (0.46 %
-  per % at the mid code), and a head 7.3 % longer at ss_cold moved the duty cycle by only
-  0.006 points. The last two of the head's six pieces are rhigh of 1 x 3.875 um, each 5.89 kohm at
-  27 C like its rppd twin, so the code table is unchanged. With the r3trim schematic generated
-  again and the extracted CFOA core, the tempco bench alone gave 2128.3 ns, -0.25 and +1.57 %, and
-  the duty bench 49.63 % at ss_cold and 50.65 % at ff_cold. Hand runs on the same netlists gave
-  49.98 % at tt and 49.81 % at ss_hot, a spread of 1.025 points against 1.013. The trim bench (hand
-  runs) gave 27.30 % down and 28.87 % up at tt, 27.41 and 29.56 % at ss_hot (26.72 and 28.86 %
-  before) and 27.47 and 28.94 % at ff_cold. At ss_cold, where the head is a third longer, it gave
-  25.63 and 27.21 % against 27.73 and 29.08 % before. No step exceeded 1.073 %. The lin bench at
-  ss_hot gave 0.912 % against 0.916 % (code 14 against 12). The window bench does not contain R3. The change was taken (see the Results of the project overview for the sign-off run).
+  The third attempt put the TC in R3's head, outside the core. R3 moves the period more (0.46 % per
+  % at the mid code), and a head 7.3 % longer at ss_cold moved the duty cycle by only 0.006 points.
+  The last two of the head's six pieces are rhigh of 1 x 3.875 um, each 5.89 kohm at 27 C like its
+  rppd twin, so the code table is unchanged. With the r3trim schematic generated again and the
+  extracted CFOA core, the tempco bench alone gave 2128.3 ns, -0.25 and +1.57 %, and the duty bench
+  49.63 % at ss_cold and 50.65 % at ff_cold. Hand runs on the same netlists gave 49.98 % at tt and
+  49.81 % at ss_hot, a spread of 1.025 points against 1.013. The trim bench (hand runs) gave 27.30 %
+  down and 28.87 % up at tt, 27.41 and 29.56 % at ss_hot (26.72 and 28.86 % before) and 27.47 and
+  28.94 % at ff_cold. At ss_cold, where the head is a third longer, it gave 25.63 and 27.21 %
+  against 27.73 and 29.08 % before. No step exceeded 1.073 %. The lin bench at ss_hot gave 0.912 %
+  against 0.916 % (code 14 against 12). The window bench does not contain R3. The change was taken.
+  In the sign-off run of commit 124dc23 review_clamp_tempco read 1.57 % and every trim row was met
+  (25.63 % down at ss_cold), and ss_cold and ss_hot calibrated at code 14.
 
 Simulation
 ----------
@@ -411,7 +415,8 @@ CI over its 30 minutes
   the new decks (signoff sim, one bench and corner at a time, extracted core) gave duty_pct
   within 0.0001 points, edge times within 0.03 ns, the same ref_freq_khz, idd_ua within 0.0001 uA,
   and the same osc_us and cm_mv (duty at all four corners, cal at tt and ff_cold, start at ss_cold
-  and ff_cold). vsup gave shift_pct 0.38631 % against 0.38728 %.
+  and ff_cold). The CI run of commit 124dc23 then took 29.1 minutes (217 minutes of processor
+  time), and its vsup bench gave shift_pct 0.3865 % against 0.3873 %.
 
   Two wider changes failed. pivtol=1e-20 in the configuration's options, for every bench, left the
   fv bench without an operating point after its first reset at ss_cold and ss_bcs_cold (make

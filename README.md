@@ -28,8 +28,8 @@ note what went wrong on the way.
 ## Results
 
 The figures below are those of one run of `signoff run signoff/helka.toml`, whole, by `.ci/run` on
-commit 4f4e5bd in a clean clone with an empty HOME, tabulated by `make results` (`scripts/results.tcl`
-on that run's folder). The commit after it changes documents and the wording of the pending list
+commit 124dc23 in a clean clone with an empty HOME, tabulated by `make results` (`scripts/results.tcl`
+on that run's folder). The commits after it change documents and the wording of the pending list
 only. In that run every bench that holds the CFOA simulates the core extracted from its drawn
 layout (capacitance only), and the other blocks are their schematics with estimated wire loads. The
 Netlist column says which: "extracted CFOA" for a bench that holds the CFOA core, "schematic" for
@@ -40,27 +40,27 @@ clamp_ are the project's own, from the design review.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| main_tt | ≥ 462.95, ≤ 477.05 kHz | 470.2 |  |  |  | extracted CFOA |
-| ref_freq | ≥ 462.95, ≤ 477.05 kHz | 470.2 | 468.5 | 471.7 | 471.1 | extracted CFOA |
-| period_lin | ≤ 0.5 % | 0.4482 | 0.4799 | 0.9161 | 0.3613 | extracted CFOA |
-| period_intercept | reported ns | 616.1 | 574.6 | 622.1 | 627.5 | extracted CFOA |
+| main_tt | ≥ 462.95, ≤ 477.05 kHz | 470.3 |  |  |  | extracted CFOA |
+| ref_freq | ≥ 462.95, ≤ 477.05 kHz | 470.3 | 468.6 | 469.6 | 471.6 | extracted CFOA |
+| period_lin | ≤ 0.5 % | 0.4483 | 0.4812 | 0.9121 | 0.3622 | extracted CFOA |
+| period_intercept | reported ns | 615.7 | 571.9 | 624.1 | 626.9 | extracted CFOA |
 | fv_lin | ≤ 1.0 % FS | 0.02057 | 0.05973 | 0.07791 | 0.004097 | schematic |
 | fv_full_scale | ≥ 0.8 V | 1.096 | 1.314 | 1.353 | 0.8796 | schematic |
-| duty_5pf | ≥ 48, ≤ 52 % | 48.45 to 51.82 | 48.21 to 51.33 | 48.1 to 51.76 | 49.14 to 52.52 | extracted CFOA |
-| vdd_shift | ≤ 0.5 % | 0.3873 |  |  |  | extracted CFOA |
+| duty_5pf | ≥ 48, ≤ 52 % | 48.45 to 51.81 | 48.22 to 51.3 | 48.11 to 51.79 | 49.14 to 52.52 | extracted CFOA |
+| vdd_shift | ≤ 0.5 % | 0.3865 |  |  |  | extracted CFOA |
 | supply_current | ≤ 560 uA | 213.3 |  |  |  | extracted CFOA |
 | temp_drift | ≤ 3 (stretch) % | no value |  |  |  | not built |
 | ripple_50pf | ≤ 12 (stretch) mV | 9.012 | 8.957 | 8.919 | 9.12 | schematic |
-| trim_step | ≤ 1.2 % | 1.036 | 1.08 | 1.012 | 1.067 | extracted CFOA |
-| trim_monotonic | ≥ 0 % | 0.785 | 0.7778 | 0.8001 | 0.7609 | extracted CFOA |
-| trim_down | ≥ 25 % | 27.31 | 27.73 | 26.72 | 27.39 | extracted CFOA |
-| trim_up | ≥ 25 % | 28.88 | 29.08 | 28.86 | 28.87 | extracted CFOA |
-| trim_step_mismatch | ≤ 1.2 % | 1.027 to 1.077 |  |  |  | extracted CFOA |
-| trim_monotonic_mismatch | ≥ 0 % | 0.769 to 0.7979 |  |  |  | extracted CFOA |
+| trim_step | ≤ 1.2 % | 1.037 | 0.9809 | 1.047 | 1.073 | extracted CFOA |
+| trim_monotonic | ≥ 0 % | 0.7848 | 0.7346 | 0.8102 | 0.7634 | extracted CFOA |
+| trim_down | ≥ 25 % | 27.3 | 25.63 | 27.41 | 27.47 | extracted CFOA |
+| trim_up | ≥ 25 % | 28.87 | 27.21 | 29.56 | 28.94 | extracted CFOA |
+| trim_step_mismatch | ≤ 1.2 % | 1.018 to 1.074 |  |  |  | extracted CFOA |
+| trim_monotonic_mismatch | ≥ 0 % | 0.7665 to 0.7965 |  |  |  | extracted CFOA |
 | ota_pm_diff | ≥ 60 deg | 85.72 | 84.7 | 86.33 | 85.24 | schematic |
 | ota_pm_cm | ≥ 45 deg | 71.23 | 73.21 | 71.9 | 70.11 | schematic |
-| start_osc | ≤ 20 us | 3.343 | 3.541 | 3.209 | 3.015 | extracted CFOA |
-| start_cm | ≤ 50 mV | 1.421 | 0.844 | 1.302 | 2.079 | extracted CFOA |
+| start_osc | ≤ 20 us | 3.341 | 3.824 | 3.016 | 3.006 | extracted CFOA |
+| start_cm | ≤ 50 mV | 1.4 | 0.945 | 1.093 | 2.07 | extracted CFOA |
 | model_p20 | ≤ 1.0 % | no value | no value | no value | no value | not built |
 | logic_bench_failures | ≤ 0 | 0 |  |  |  | RTL |
 | logic_bench_checks | ≥ 1 | 1521 |  |  |  | RTL |
@@ -71,7 +71,7 @@ clamp_ are the project's own, from the design review.
 | logic_derate | ≥ 5 % | no value |  |  |  | not built |
 | review_late_start | ≤ 0 | 0 |  |  |  | RTL |
 | review_error_flag | ≤ 0 | 0 |  |  |  | RTL |
-| review_clamp_tempco | ≤ 3 % | 3.441 |  |  |  | extracted CFOA |
+| review_clamp_tempco | ≤ 3 % | 1.568 |  |  |  | extracted CFOA |
 | cfoa_window_low | ≥ 0 mV | 179.8 | 21.82 | 232.8 | 184 | extracted CFOA |
 | cfoa_window_high | ≥ 0 mV | 384.9 | 21.5 | 102.9 | 690.1 | extracted CFOA |
 | cfoa_vz_high | ≥ 0.35, ≤ 0.40 V | 0.3503 | 0.3763 | 0.3775 | 0.3294 | extracted CFOA |
@@ -81,8 +81,8 @@ clamp_ are the project's own, from the design review.
 | clamp_pm_high_peak | ≥ 45 deg | 89.82 | 89.64 | 90.73 | 88.91 | extracted CFOA |
 | clamp_pm_low_hold | ≥ 45 deg | 74.41 | 71.85 | 79.09 | 69.79 | extracted CFOA |
 | clamp_pm_low_peak | ≥ 45 deg | 87.18 | 86.04 | 90.89 | 83.67 | extracted CFOA |
-| cfoa_edge_rise | ≤ 200 ns | 149.1 | 141 | 192.6 | 124.9 | extracted CFOA |
-| cfoa_edge_fall | ≤ 200 ns | 141.9 | 138.6 | 180.8 | 120.2 | extracted CFOA |
+| cfoa_edge_rise | ≤ 200 ns | 149.1 | 141.5 | 192.7 | 124.9 | extracted CFOA |
+| cfoa_edge_fall | ≤ 200 ns | 141.9 | 139.2 | 180.8 | 120.1 | extracted CFOA |
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
 The real-number model, the logic's OpenROAD flow and two of the four planted faults are not built
@@ -90,18 +90,18 @@ yet. Several rows that the schematic met are now open: the flipped Z mirrors tha
 duty spread also lengthened each flip, and the drawn core adds its wiring. The simulation stops at
 the cold corners are mended (see the design failures, "Start-up stop at a switching event"), so the
 start-up, calibration, linearity and trim rows have a figure at every corner. The R3 string is
-graded for the drawn core's longer intercept, so tt calibrates at code 32 and ss_hot at code 12
-(they were at codes 22 and 1, one code from the end of the range).
+graded for the drawn core's longer intercept, and the last two pieces of its head are rhigh, whose
+negative TC takes most of the period's rise out when hot (review_clamp_tempco 1.57 % against
+3.44 % before, see the design failures, "Period drift over temperature"). tt calibrates at code 32,
+ss_cold and ss_hot at code 14 and ff_cold at code 55.
 
 The run named above, the whole of `.ci/run` with SIGNOFF PASS for the CFOA core and SIGNOFF OPEN
-for Helka, took 36 minutes 35 seconds on 8 cores (278 minutes of processor time), with nothing
-else running. That is still over the 30 minutes that CI aims at. The start-up bench, which took 31
-minutes at ss_cold when the solver kept reordering its matrix, now takes at most 6 minutes a
-corner with pivtol=1e-20. What remains is simulation time: the 84 duty runs (84 minutes of
-processor time), the calibration at each corner (74 minutes, up to 21 minutes a run, at a 10 ns
-step), the 9 trim runs (52 minutes) and the linearity bench (26 minutes). Those four alone would
-take about 29.5 minutes on 8 cores if they were packed without a gap, and all the benches about
-35 minutes. The figures are from the run folders' file times.
+for Helka, took 29 minutes 6 seconds on 8 cores (217 minutes of processor time), with nothing
+else running. Of the processor time, the four calibration runs take 58 minutes (up to 16.5
+minutes a run), the 84 duty runs 54 minutes, the 9 trim runs 49 minutes and the linearity bench
+22 minutes. The duty, calibration and start-up runs now end where their figures are read,
+and the supply bench measures one period after two from rest (see the design failures, "CI over
+its 30 minutes"). The figures are from the run folders' file times.
 
 ## Crossings
 
@@ -110,8 +110,8 @@ the specification's ranges that the locked corners leave out: ff at 125 C and 3.
 ss devices with bcs resistors and capacitors at -40 C and 3.0 V (ss_bcs_cold), and ff devices with
 wcs passives at 125 C and 3.6 V (ff_wcs_hot). The corners are in `sweeps/crossings.toml`, and the
 run is `make crossings` (log in `build/crossings.log`). The figures below come from one such run
-on commit f5a5d60 (8 minutes 46 seconds on 8 cores), with the extracted CFOA core and the other
-blocks as schematics.
+on commit 124dc23 (about 7 minutes on 8 cores), with the extracted CFOA core and the other blocks
+as schematics.
 
 | Bench, figure | ss_cold | ff_hot_low | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|
@@ -119,24 +119,24 @@ blocks as schematics.
 | window, VZ high / low (V) | 0.376 / 0.380 | 0.313 / 0.320 | 0.309 / 0.313 | 0.394 / 0.397 |
 | window, VZ match (%) | -1.09 | -2.06 | -1.30 | -0.62 |
 | clamp, least phase margin (deg) | 71.8 | 75.0 | 70.4 | 76.7 |
-| duty, nominal (%) | 49.64 | 49.93 | 49.99 | 50.47 |
-| duty, rise / fall of O (ns) | 141 / 139 | 181 / 171 | 130 / 125 | 187 / 177 |
+| duty, nominal (%) | 49.63 | 49.90 | 49.99 | 50.50 |
+| duty, rise / fall of O (ns) | 141 / 139 | 182 / 172 | 130 / 125 | 187 / 177 |
 | loop, pm_diff / pm_cm (deg) | 84.7 / 73.2 | 86.8 / 68.0 | 85.6 / 70.4 | 86.1 / 71.5 |
-| start, osc_us / cm_mv | 3.54 / 0.84 | 2.02 / 1.97 | 3.01 / 1.02 | 4.91 / 2.41 |
+| start, osc_us / cm_mv | 3.82 / 0.95 | 3.52 / 2.34 | 3.01 / 1.02 | 5.00 / 2.42 |
 | fv, full scale (V) / linearity (% FS) | 1.314 / 0.060 | 0.908 / 0.009 | 0.883 / 0.004 | 1.347 / 0.082 |
-| trim, largest step / down / up (%) | 1.080 / 27.73 / 29.08 | no value | 1.033 / 27.00 / 28.59 | 1.027 / 27.11 / 28.98 |
+| trim, largest step / down / up (%) | 0.981 / 25.63 / 27.21 | no value | 1.038 / 27.08 / 28.66 | 1.064 / 27.82 / 29.69 |
 
 Three things miss there, and they stay as cases of the sweep. VZ is IREF times an rppd and follows
 the resistor corner, so it falls to 0.309 V at ss_bcs_cold and 0.313 V at ff_hot_low, and the
 match of the two levels reads -2.06 % at ff_hot_low against +-2 % (the VZ rows are open at
 ff_cold for the same reason). At ff_hot_low the trim bench gives no figure: its period line in
-R1 ‖ R3 misses a simulated code by 0.456 %, over the 0.15 % it allows before filling in the
-other codes from the line. Its eight simulated codes there give 26.28 % down and 28.3 % up, and
-steps of 0.93, 0.93 and 0.81 % across the three group boundaries (see the design failures, "Trim
-range at the hot crossing"). The run before the string was graded again (commit fd82859) gave
-trim_down 24.60 % there. Since the start bench took trtol=1 and pivtol=1e-20 it completes at
-every crossing, and since the window bench sweeps from 0.1 V it finds the low edge at the hot
-crossings.
+R1 ‖ R3 misses a simulated code by 0.654 %, over the 0.15 % it allows before filling in the
+other codes from the line. Its eight simulated codes there give 29.38 % down and 30.18 % up, and
+steps of 1.06, 0.99 and 0.86 % across the three group boundaries (see the design failures, "Trim
+range at the hot crossing"). The rhigh pieces of the string's head shrink when hot and grow when
+cold, which widens the range at ff_hot_low and narrows it at ss_cold (25.63 % down, against 27.73 %
+before them). Since the start bench took trtol=1 and pivtol=1e-20 it completes at every crossing,
+and since the window bench sweeps from 0.1 V it finds the low edge at the hot crossings.
 
 ## CFOA layout
 
