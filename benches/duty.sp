@@ -12,11 +12,11 @@ Helka generator: duty cycle at 5 pF, mid code, untrimmed
 .control
 save v(SQ) v(O)
 * from rest with the supplies on: the generator's operating point does not converge at -40 C.
-* The periods repeat to 0.1 ns from the fourth rise of SQ on, which comes by 3 us at the locked
-* corners and at 4.1 us at the slowest crossing (ff_wcs_hot, 1.53 us at 5 pF); the post script
-* reads the whole periods after 3 us, so 8 us holds one period and a half of O after that rise
-* at the longest period, and 0.9 us to spare. In the sign-off run of commit 4f4e5bd (12 us) each
-* whole period after 3 us gave the same duty to 0.001 %.
+* The periods repeat to 0.1 ns from the fourth rise of SQ on, the first after 3 us (3.3 to 3.9 us
+* at the locked corners, 4.1 us at ff_wcs_hot, the slowest crossing with 1.53 us at 5 pF). The post
+* script reads the whole periods after 3 us, so 8 us holds one period and a half of O after that
+* rise with about 1.4 us to spare. In the sign-off run of commit 4f4e5bd (12 us) each whole period
+* after 3 us gave the same duty to 0.001 %.
 tran 2n 8u 0 6n uic
 set wr_singlescale
 wrdata duty_wave.txt v(SQ) v(O)

@@ -9,9 +9,8 @@ namespace eval vsup {
     variable supplies {3.0 3.6}
 }
 
-# Every run starts from rest and measures one period after two. The settled generator repeats its
-# period to 0.1 ns, and the third period from rest is within 0.05 % of it, so this is the count of
-# the lin bench's runs from rest.
+# Every run starts from rest and measures one period after two, as the lin bench's runs from rest
+# do, because the settled generator repeats its period to 0.1 ns.
 proc vsup::period {settings} {
     variable target
     return [oscsim::period $settings $target 2 1]
