@@ -44,8 +44,9 @@ check: all
 	signoff run signoff/cfoa.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
-# calibration logic: Verilator model for d_cosim, testbench, reset test, d_cosim smoke test
-.PHONY: logic-tb logic-reset logic-cosim
+# calibration logic: Verilator model for d_cosim, testbench, reset test, d_cosim smoke test, and the
+# testbench's provisional corner parameter sets, written from the tt set
+.PHONY: logic-tb logic-reset logic-cosim logic-params
 LOGIC_RTL := rtl/helka_cal.sv rtl/helka_cal_cosim.sv
 
 logic: build/logic/helka_cal_cosim.so
@@ -70,6 +71,9 @@ logic-reset:
 
 logic-cosim: logic
 	tclsh tests/logic/cosim_smoke.tcl
+
+logic-params:
+	tclsh tests/logic/corner_params.tcl
 
 # every trim code by transient at tt, about 40 minutes, under the tripled time-outs of
 # sweeps/trim_full.toml; the summary and each code's period go to build/trim-full.log

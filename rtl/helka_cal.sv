@@ -1,9 +1,9 @@
-// Power-up trim of the Helka reference oscillator. We let the generator run three periods after reset,
-// then count the 64 MHz clock over four periods of the synchronised SQ for each code of a
-// successive-approximation search on trim[5:0] from the MSB, aiming at 545 counts (470 kHz). The nearer
-// of the last search code and its neighbour is kept and counted once more, then the sensor is selected,
-// done rises and every register holds. At 470 kHz the search takes 42 periods, about 92 us from the
-// first SQ edge.
+// Power-up trim of the Helka reference oscillator, and a monitor of the sensor after it. After reset
+// we let three SQ periods pass, then count the 64 MHz clock over four periods of the synchronised SQ
+// for each code of a successive-approximation search on trim[5:0], aiming at 545 counts (470 kHz),
+// and count the nearer of the last code and its neighbour once more before the sensor is selected and
+// done rises. After done the code and the calibration error hold, and the clock stays on for the
+// synchroniser, the watchdog and a one-period counter, so that err also follows the sensor.
 
 module helka_cal (
     input  logic       clk,
@@ -27,26 +27,37 @@ module helka_cal (
     localparam int unsigned MEASURED_PERIODS = 4;
     // The count saturates at 2047, so a slow or open reference reads as too slow and never wraps.
     localparam int unsigned COUNT_BITS = 11;
-    // 4096 clocks without an SQ edge (64 us) end the search with err.
+    // 4096 clocks without an SQ edge (64 us) end the search with err. The same time flags the sensor:
+    // its longest half period is about 8 us (50 pF at the slow corners), and the first one after the
+    // handover, from a discharged sensor, is longer but still well inside 64 us.
     localparam int unsigned WATCHDOG_BITS = 12;
+    // A sensor period under 54 clocks (0.84 us) is flagged. A calibrated 5 pF sensor can run at
+    // 0.97 us with the reference capacitor 10 % high, and an open sensor on a fast generator runs well
+    // under 0.75 us, so the limit is 13 % under the one and 12 % over the other.
+    localparam int unsigned SHORTEST_PERIOD = 54;
+    // The period in flight at the handover and the two after it are not judged, because CX moves
+    // from the reference to the discharged sensor then.
+    localparam int unsigned HANDOVER_PERIODS = 2;
 
     localparam logic [5:0] START_CODE = 6'b100000;
     localparam logic [COUNT_BITS-1:0] COUNT_FULL = '1;
     localparam logic [WATCHDOG_BITS-1:0] WATCHDOG_FULL = '1;
     localparam logic [COUNT_BITS-1:0] TARGET_COUNT = COUNT_BITS'(TARGET);
     localparam logic [COUNT_BITS-1:0] TOLERANCE_COUNT = COUNT_BITS'(TOLERANCE);
+    localparam logic [COUNT_BITS-1:0] SHORTEST_COUNT = COUNT_BITS'(SHORTEST_PERIOD);
+    localparam logic [2:0] HANDOVER_SKIP = 3'(START_PERIODS - HANDOVER_PERIODS);
 
     typedef enum logic [1:0] {
         SKIP,
         SETTLE,
-        COUNT,
-        FINISHED
+        COUNT
     } state_t;
 
     typedef enum logic [1:0] {
         SEARCH,
         NEIGHBOUR,
-        VERIFY
+        VERIFY,
+        SENSOR
     } phase_t;
 
     // reset: asserted at once, released on the clock
@@ -79,7 +90,7 @@ module helka_cal (
     assign osc_rise = osc_sync[1] & ~osc_sync[2];
     assign osc_edge = osc_sync[1] ^ osc_sync[2];
 
-    // search state
+    // search and monitor state
     state_t                   state;
     phase_t                   phase;
     logic [2:0]               bit_index;
@@ -90,8 +101,11 @@ module helka_cal (
     logic [5:0]               last_code;
     logic [COUNT_BITS-1:0]    last_count;
     logic                     done_reg;
-    logic                     err_reg;
     logic                     sel_reg;
+    logic                     calibration_error;
+    // Live: every judged period sets or clears it, so err follows the sensor. A calibration error
+    // holds until reset or pin mode.
+    logic                     sensor_error;
 
     function automatic logic [COUNT_BITS-1:0] distance(input logic [COUNT_BITS-1:0] value);
         return (value > TARGET_COUNT) ? value - TARGET_COUNT : TARGET_COUNT - value;
@@ -108,47 +122,53 @@ module helka_cal (
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            osc_sync   <= '0;
-            state      <= SKIP;
-            phase      <= SEARCH;
-            bit_index  <= 3'd5;
-            periods    <= '0;
-            count      <= '0;
-            watchdog   <= '0;
-            code       <= START_CODE;
-            last_code  <= START_CODE;
-            last_count <= '0;
-            done_reg   <= 1'b0;
-            err_reg    <= 1'b0;
-            sel_reg    <= 1'b0;
+            osc_sync          <= '0;
+            state             <= SKIP;
+            phase             <= SEARCH;
+            bit_index         <= 3'd5;
+            periods           <= '0;
+            count             <= '0;
+            watchdog          <= '0;
+            code              <= START_CODE;
+            last_code         <= START_CODE;
+            last_count        <= '0;
+            done_reg          <= 1'b0;
+            sel_reg           <= 1'b0;
+            calibration_error <= 1'b0;
+            sensor_error      <= 1'b0;
         end else if (hold) begin
-            osc_sync   <= '0;
-            state      <= SKIP;
-            phase      <= SEARCH;
-            bit_index  <= 3'd5;
-            periods    <= '0;
-            count      <= '0;
-            watchdog   <= '0;
-            code       <= START_CODE;
-            last_code  <= START_CODE;
-            last_count <= '0;
-            done_reg   <= 1'b0;
-            err_reg    <= 1'b0;
-            sel_reg    <= 1'b0;
-        end else if (!done_reg) begin
-            // Once done, the enable is low and every register holds. The clock itself is not gated.
+            osc_sync          <= '0;
+            state             <= SKIP;
+            phase             <= SEARCH;
+            bit_index         <= 3'd5;
+            periods           <= '0;
+            count             <= '0;
+            watchdog          <= '0;
+            code              <= START_CODE;
+            last_code         <= START_CODE;
+            last_count        <= '0;
+            done_reg          <= 1'b0;
+            sel_reg           <= 1'b0;
+            calibration_error <= 1'b0;
+            sensor_error      <= 1'b0;
+        end else begin
             osc_sync <= {osc_sync[1:0], osc};
 
-            // dead oscillator
+            // Dead oscillator. In the search this ends the calibration with err. On the sensor it
+            // raises the sensor flag and starts the monitor again as at the handover, so the first
+            // periods after the generator comes back are not judged.
             if (osc_edge) begin
                 watchdog <= '0;
-            end else if (watchdog == WATCHDOG_FULL) begin
-                state    <= FINISHED;
-                done_reg <= 1'b1;
-                err_reg  <= 1'b1;
-                sel_reg  <= 1'b1;
-            end else begin
+            end else if (watchdog != WATCHDOG_FULL) begin
                 watchdog <= watchdog + 1'b1;
+            end else begin
+                if (phase == SENSOR) sensor_error <= 1'b1;
+                else                 calibration_error <= 1'b1;
+                state    <= SKIP;
+                periods  <= HANDOVER_SKIP;
+                phase    <= SENSOR;
+                done_reg <= 1'b1;
+                sel_reg  <= 1'b1;
             end
 
             // clock count, saturating
@@ -172,8 +192,12 @@ module helka_cal (
                         count   <= COUNT_BITS'(1);
                     end
 
-                    COUNT: begin
-                        if (periods != 3'(MEASURED_PERIODS - 1)) begin
+                    default: begin
+                        if (phase == SENSOR) begin
+                            // sensor monitor, one period at a time
+                            count        <= COUNT_BITS'(1);
+                            sensor_error <= count < SHORTEST_COUNT;
+                        end else if (periods != 3'(MEASURED_PERIODS - 1)) begin
                             periods <= periods + 1'b1;
                         end else begin
                             state <= SETTLE;
@@ -206,16 +230,17 @@ module helka_cal (
                                 end
 
                                 default: begin
-                                    state    <= FINISHED;
-                                    done_reg <= 1'b1;
-                                    sel_reg  <= 1'b1;
-                                    err_reg  <= distance(count) > TOLERANCE_COUNT;
+                                    // handover to the sensor
+                                    state             <= SKIP;
+                                    periods           <= HANDOVER_SKIP;
+                                    phase             <= SENSOR;
+                                    done_reg          <= 1'b1;
+                                    sel_reg           <= 1'b1;
+                                    calibration_error <= distance(count) > TOLERANCE_COUNT;
                                 end
                             endcase
                         end
                     end
-
-                    default: ;
                 endcase
             end
         end
@@ -225,6 +250,6 @@ module helka_cal (
     assign trim = ext ? trim_ext : code;
     assign sel  = ext ? sel_ext : sel_reg;
     assign done = ext | done_reg;
-    assign err  = ~ext & err_reg;
+    assign err  = ~ext & (calibration_error | sensor_error);
 
 endmodule

@@ -49,6 +49,7 @@ proc deck {harness best} {
         ".control" \
         "tran 1n 130u 0 5n" \
         "meas tran done_time when v(done_level)=0.6 rise=1" \
+        "meas tran err_peak max v(err_level)" \
         "let last = length(time) - 1" \
         "let trim_code = $final" \
         "let cal_err = v(err_level)\[last\] gt 0.6" \
@@ -81,14 +82,14 @@ foreach best {37 22} {
         fail "best code $best: ngspice said '$line' (log in $log)"
     }
     set values {}
-    foreach name {done_time trim_code cal_err sensor} {
+    foreach name {done_time err_peak trim_code cal_err sensor} {
         if {[regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] && [string is double -strict $value]} {
             dict set values $name $value
         } else {
             fail "best code $best: no $name in $log"
         }
     }
-    if {[dict size $values] < 4} {
+    if {[dict size $values] < 5} {
         continue
     }
 
@@ -105,6 +106,10 @@ foreach best {37 22} {
     }
     if {[dict get $values cal_err] != 0 || [dict get $values sensor] != 1} {
         fail "best code $best: err [dict get $values cal_err], sensor [dict get $values sensor]"
+    }
+    # the sensor monitor judges the stand-in's periods from about 15 us after done
+    if {[dict get $values err_peak] > 0.6} {
+        fail "best code $best: err rose to [dict get $values err_peak] V during the run"
     }
 }
 

@@ -46,6 +46,7 @@ module helka_cal_reset_tb;
 
     int unknown = 0;
     int samples = 0;
+    int finished = 0;
 
     task automatic sample();
         for (int index = 0; index < 9 * PATTERNS; index++) begin
@@ -86,7 +87,26 @@ module helka_cal_reset_tb;
             sample();
         end
 
-        $display("output bits sampled: %0d", samples);
+        // On through the end of the search, the time-outs of the stopped patterns and the sensor
+        // monitor after them, then a third reset in the sensor phase.
+        repeat (200) begin
+            #(1000.0);
+            sample();
+        end
+        for (int index = 0; index < PATTERNS; index++)
+            if (outputs[9*index + 7] === 1'b1) finished++;
+        rst_n = 1'b0;
+        #(1.0);
+        sample();
+        #(500.0);
+        rst_n = 1'b1;
+        repeat (10) begin
+            @(posedge clk);
+            #(1.0);
+            sample();
+        end
+
+        $display("output bits sampled: %0d, patterns with done before the third reset: %0d", samples, finished);
         $display("x_outputs = %0d", unknown);
         $finish;
     end

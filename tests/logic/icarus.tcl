@@ -7,9 +7,10 @@ proc icarus::fail {message} {
     exit 1
 }
 
-# Runs the testbench top of sources (paths from the project root) in folder, and prints each of
-# figures from its output. Exits non-zero, printing no figure, when anything keeps the run from finishing.
-proc icarus::run {root folder top sources figures} {
+# Runs the testbench top of sources (paths from the project root) in folder, with plusargs given to
+# vvp, and prints each of figures from its output. Exits non-zero, printing no figure, when anything
+# keeps the run from finishing.
+proc icarus::run {root folder top sources figures {plusargs {}}} {
     foreach tool {iverilog vvp} {
         if {[auto_execok $tool] eq ""} {
             fail "$tool is not installed, so the testbench $top cannot run"
@@ -30,7 +31,7 @@ proc icarus::run {root folder top sources figures} {
         puts stderr $output
     }
 
-    set status [catch {exec vvp -n $image 2>@1} output]
+    set status [catch {exec vvp -n $image {*}$plusargs 2>@1} output]
     set log [file join $folder $top.log]
     set channel [open $log w]
     puts $channel $output
