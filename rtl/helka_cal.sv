@@ -19,8 +19,10 @@ module helka_cal (
 );
 
     localparam int unsigned TARGET = 545;
-    // 8 counts is 1.47 % of 545 and 9 counts is 1.65 %, so 8 is the widest integer window inside 1.5 %.
-    localparam int unsigned TOLERANCE = 8;
+    // Four periods at 470 kHz +- 1.5 % are 536.6 to 552.97 clocks, so the good verify counts are
+    // 537 to 552. The window is not centred on 545, because 545 itself is 469.7 kHz.
+    localparam int unsigned LOWEST_GOOD = 537;
+    localparam int unsigned HIGHEST_GOOD = 552;
     // The first period after reset may hold the long first high phase, and the first rising edge may be
     // the synchroniser leaving its reset value, so three periods pass before the first count.
     localparam int unsigned START_PERIODS = 3;
@@ -43,7 +45,8 @@ module helka_cal (
     localparam logic [COUNT_BITS-1:0] COUNT_FULL = '1;
     localparam logic [WATCHDOG_BITS-1:0] WATCHDOG_FULL = '1;
     localparam logic [COUNT_BITS-1:0] TARGET_COUNT = COUNT_BITS'(TARGET);
-    localparam logic [COUNT_BITS-1:0] TOLERANCE_COUNT = COUNT_BITS'(TOLERANCE);
+    localparam logic [COUNT_BITS-1:0] LOWEST_GOOD_COUNT = COUNT_BITS'(LOWEST_GOOD);
+    localparam logic [COUNT_BITS-1:0] HIGHEST_GOOD_COUNT = COUNT_BITS'(HIGHEST_GOOD);
     localparam logic [COUNT_BITS-1:0] SHORTEST_COUNT = COUNT_BITS'(SHORTEST_PERIOD);
     localparam logic [2:0] HANDOVER_SKIP = 3'(START_PERIODS - HANDOVER_PERIODS);
 
@@ -236,7 +239,7 @@ module helka_cal (
                                     phase             <= SENSOR;
                                     done_reg          <= 1'b1;
                                     sel_reg           <= 1'b1;
-                                    calibration_error <= distance(count) > TOLERANCE_COUNT;
+                                    calibration_error <= count < LOWEST_GOOD_COUNT || count > HIGHEST_GOOD_COUNT;
                                 end
                             endcase
                         end

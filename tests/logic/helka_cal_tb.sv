@@ -353,9 +353,10 @@ module helka_cal_tb;
         check(final_code == first || final_code == second && distance(ideal_count(second)) - distance(ideal_count(first)) < 2.0,
               $sformatf("%s: code %0d, best %0d, next %0d", name, final_code, first, second));
 
-        if (distance(ideal_count(final_code)) < 8.0)
+        // good verify counts are 537 to 552; a count within one of either end may read either way
+        if (ideal_count(final_code) > 537.0 && ideal_count(final_code) < 552.0)
             check(final_err === 1'b0, $sformatf("%s: err with %0.2f counts at code %0d", name, ideal_count(final_code), final_code));
-        else if (distance(ideal_count(final_code)) > 9.0)
+        else if (ideal_count(final_code) < 536.0 || ideal_count(final_code) > 553.0)
             check(final_err === 1'b1, $sformatf("%s: no err with %0.2f counts at code %0d", name, ideal_count(final_code), final_code));
 
         if (distance(ideal_count(first)) < 4.0) begin
@@ -501,9 +502,9 @@ module helka_cal_tb;
         calibrate("trim gap", 1000.0, 1'b0, 1'b1, code, flag);
         check((code == 40 || code == 41) && flag === 1'b1, $sformatf("trim gap: code %0d err %0b", code, flag));
 
-        // 8 counts off is good, 9 is not
-        limit_case(553.0, 1'b0);
-        limit_case(554.0, 1'b1);
+        // 537 and 552 counts are good (477.0 and 463.8 kHz), 536 and 553 are not
+        limit_case(552.0, 1'b0);
+        limit_case(553.0, 1'b1);
         limit_case(537.0, 1'b0);
         limit_case(536.0, 1'b1);
         error_flag_failures += failures - failures_before;
