@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists logic sim signoff test check clean rules
+.PHONY: all netlists logic sim signoff test check clean rules flow
 
 all: netlists logic layout
 
@@ -71,6 +71,10 @@ logic-reset:
 
 logic-cosim: logic
 	tclsh tests/logic/cosim_smoke.tcl
+
+# the logic's stock OpenROAD flow to 6_final, with its route violations, slacks and derate
+flow:
+	tclsh scripts/flow.tcl build/flow
 
 logic-params:
 	tclsh tests/logic/corner_params.tcl

@@ -1,0 +1,76 @@
+# Timing and routing check of the final design, run by scripts/flow.tcl through the flow's make run
+
+source $::env(SCRIPTS_DIR)/load.tcl
+load_design 6_final.odb 6_final.sdc
+
+# Both corners see the one SPEF that the flow extracted from the final routing.
+foreach corner $::env(CORNERS) {
+    read_spef -corner $corner $::env(RESULTS_DIR)/6_final.spef
+}
+set_propagated_clock [all_clocks]
+
+set figures {}
+
+# routing
+set report [file join $::env(REPORTS_DIR) final_drc.rpt]
+file delete $report
+drt::check_drc -output_file $report -marker_name final
+set category [[ord::get_db_block] findMarkerCategory final]
+if {$category eq "NULL"} {
+    error "check_drc left no marker category on the final design"
+}
+lappend figures drc_markers [$category getMarkerCount]
+
+# worst slacks
+set timing [file join $::env(REPORTS_DIR) final_timing.rpt]
+foreach corner $::env(CORNERS) {
+    lappend figures setup_slack_${corner}_ns [sta::worst_slack -max -corner $corner]
+    lappend figures hold_slack_${corner}_ns [sta::worst_slack -min -corner $corner]
+    report_checks -path_delay max -corner $corner -format full_clock_expanded >> $timing
+    report_checks -path_delay min -corner $corner -format full_clock_expanded >> $timing
+}
+
+# derate
+# OpenSTA has no command that reports a derate back, so we measure it: the data arrival of the worst
+# register path at each corner, late and early, with the final SDC's derates and again with none. A
+# path from a register has no input delay, and every delay on it (clock tree included) is derated.
+proc register_arrivals {} {
+    set arrivals {}
+    foreach corner $::env(CORNERS) {
+        foreach {kind delay} {late max early min} {
+            set ends [find_timing_paths -path_delay $delay -corner $corner -from [all_registers]]
+            if {[llength $ends] == 0} {
+                error "no register path at the $corner corner ($delay)"
+            }
+            dict set arrivals ${kind}_${corner} [[lindex $ends 0] data_arrival_time]
+        }
+    }
+    return $arrivals
+}
+
+set derated [register_arrivals]
+unset_timing_derate
+set underated [register_arrivals]
+dict for {name arrival} $derated {
+    lappend figures ${name}_ratio [expr {$arrival / [dict get $underated $name]}]
+}
+
+# size
+set cells 0
+foreach instance [[ord::get_db_block] getInsts] {
+    set master [$instance getMaster]
+    if {![$master isFiller] && [$master getType] ne "CORE_WELLTAP"} {
+        incr cells
+    }
+}
+lappend figures cells $cells
+set die [[ord::get_db_block] getDieArea]
+lappend figures die_width_um [ord::dbu_to_microns [$die dx]]
+lappend figures die_height_um [ord::dbu_to_microns [$die dy]]
+
+# The figures are written only once all of them are measured, so a session that stops leaves no file.
+set channel [open [file join $::env(REPORTS_DIR) final_figures.txt] w]
+foreach {name value} $figures {
+    puts $channel "$name = $value"
+}
+close $channel
