@@ -168,8 +168,8 @@ proc flow::evaluate {figures_path drc_path} {
         derate_pct [derate_pct $late $early]]
 }
 
-# Runs command in folder with its output in log, and stops the flow on a failure or a time-out
-proc flow::step {folder log limit command} {
+# Runs command in folder with its output in log, and stops on a failure or a time-out
+proc flow::step {folder log limit name command} {
     set path [file join $folder $log]
     set status [catch {
         exec -ignorestderr timeout -k 30 $limit {*}$command >& $path
@@ -180,9 +180,9 @@ proc flow::step {folder log limit command} {
     set tail [lrange [split [string trimright [read_text $path]] \n] end-20 end]
     set code [dict get $options -errorcode]
     if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] in {124 137}} {
-        fail "[lindex $command end] did not finish within $limit s (log in $path)"
+        fail "$name did not end within $limit s (log in $path)"
     }
-    fail "[lindex $command end] failed (log in $path):\n[join $tail \n]"
+    fail "$name failed (log in $path):\n[join $tail \n]"
 }
 
 proc flow::run {folder} {
@@ -218,18 +218,20 @@ proc flow::run {folder} {
     cd $folder
 
     puts stderr "flow: $design to 6_final in $folder (log in flow.log)"
-    step $folder flow.log $flow_limit [concat $make finish]
+    step $folder flow.log $flow_limit "the flow" [concat $make finish]
     foreach file {6_final.odb 6_final.sdc 6_final.spef} {
         if {![file isfile [file join $results $file]]} {
             fail "the flow finished without $file"
         }
     }
 
-    # make run does not return the session's status, so the session writes its figures only at its end.
     puts stderr "flow: timing and DRC of the final design (log in measure.log)"
     set figures [file join $reports final_figures.txt]
-    step $folder measure.log $measure_limit \
+    step $folder measure.log $measure_limit "the measurement session" \
         [concat $make run RUN_SCRIPT=[file join $root flow measure.tcl] RUN_LOG_NAME_STEM=7_measure]
+    if {![file isfile $figures]} {
+        fail "the measurement session wrote no figures (log in [file join $folder measure.log])"
+    }
     set result [evaluate $figures [file join $reports final_drc.rpt]]
 
     set sizes [read_figures $figures]
