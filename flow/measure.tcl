@@ -34,25 +34,38 @@ foreach corner $::env(CORNERS) {
 # OpenSTA has no command that reports a derate back, so we measure it: the data arrival of the worst
 # register path at each corner, late and early, with the final SDC's derates and again with none. A
 # path from a register has no input delay, and every delay on it (clock tree included) is derated.
-proc register_arrivals {} {
-    set arrivals {}
-    foreach corner $::env(CORNERS) {
-        foreach {kind delay} {late max early min} {
-            set ends [find_timing_paths -path_delay $delay -corner $corner -from [all_registers]]
-            if {[llength $ends] == 0} {
-                error "no register path at the $corner corner ($delay)"
-            }
-            dict set arrivals ${kind}_${corner} [[lindex $ends 0] data_arrival_time]
-        }
+# The second search names each pin and transition of the first path, because the worst path by slack
+# can change when the derates go.
+proc same_path {end} {
+    set points [get_property $end points]
+    set arguments [list -from [get_property $end startpoint]]
+    foreach point [lrange $points 0 end-1] {
+        set through [expr {[$point edge] eq "^" ? "-rise_through" : "-fall_through"}]
+        lappend arguments $through [$point pin]
     }
-    return $arrivals
+    set last [lindex $points end]
+    lappend arguments [expr {[$last edge] eq "^" ? "-rise_to" : "-fall_to"}] [$last pin]
+    return $arguments
 }
 
-set derated [register_arrivals]
+set paths {}
+foreach corner $::env(CORNERS) {
+    foreach {kind delay} {late max early min} {
+        set ends [find_timing_paths -path_delay $delay -corner $corner -from [all_registers]]
+        if {[llength $ends] == 0} {
+            error "no register path at the $corner corner ($delay)"
+        }
+        set end [lindex $ends 0]
+        lappend paths ${kind}_${corner} $delay $corner [same_path $end] [$end data_arrival_time]
+    }
+}
 unset_timing_derate
-set underated [register_arrivals]
-dict for {name arrival} $derated {
-    lappend figures ${name}_ratio [expr {$arrival / [dict get $underated $name]}]
+foreach {name delay corner arguments derated} $paths {
+    set ends [find_timing_paths -path_delay $delay -corner $corner {*}$arguments]
+    if {[llength $ends] != 1} {
+        error "the $name path was found [llength $ends] times without the derates"
+    }
+    lappend figures ${name}_ratio [expr {$derated / [[lindex $ends 0] data_arrival_time]}]
 }
 
 # size
