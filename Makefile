@@ -91,6 +91,11 @@ trim-full: all
 plots:
 	tclsh scripts/plots.tcl build/signoff/helka/spec doc/plots
 
+# the logic testbench's parameter sets, from the model bench of the last sign-off run
+.PHONY: model-params
+model-params:
+	tclsh scripts/model_params.tcl build/signoff/helka/spec tests/cases/model
+
 # the README's results table from the last sign-off run
 .PHONY: results
 results:

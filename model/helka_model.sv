@@ -47,19 +47,22 @@ module helka_model (
         return sensor_arm ? sensor + cpar_f : cref_f;
     endfunction
 
-    // Period in seconds, or 0 where the generator rests. The line in R1 || R3 carries the charging
-    // of CX, and the flip regenerates with tau_flip from a CX slope that falls as 1 / (R C), which
-    // adds 2 tau ln(R C / tau) a period. The balanced point is stable when R C is below tau.
+    // Period in seconds, or 0 where the generator rests. The reference runs on a line in R1 || R3
+    // through t_fixed, whose slope scales with CX's capacitance. The flip regenerates with tau_flip
+    // from a CX slope that falls with the capacitance, which adds 2 tau ln(C / cref). The balanced
+    // point is stable when R C is below tau.
     function automatic real period_at(input int code, input logic sensor_arm, input real sensor,
                                       input logic shorted, input real temp, input real vdd);
+        real capacitance;
         real rc;
         real period;
         real dt;
         real dv;
         if (sensor_arm && shorted) return 0.0;
-        rc = parallel(r1_ohm, r3_ohm[code]) * cx_f(sensor_arm, sensor);
+        capacitance = cx_f(sensor_arm, sensor);
+        rc = parallel(r1_ohm, r3_ohm[code]) * capacitance;
         if (rc <= tau_flip_s) return 0.0;
-        period = k_line * rc + 2.0 * tau_flip_s * $ln(rc / tau_flip_s) + t_fixed_s;
+        period = k_line * rc + 2.0 * tau_flip_s * $ln(capacitance / cref_f) + t_fixed_s;
         dt = temp - fit_temp_c;
         dv = vdd - fit_vdd_v;
         return period * (1.0 + temp_1_per_k * dt + temp_2_per_k2 * dt * dt)
@@ -138,6 +141,11 @@ module helka_model (
     real half_ns;
     real last_flip_ns;
     real last_update_ns;
+
+    // output between packets
+    function automatic real vout_now();
+        return vout_v * $exp(-($realtime - last_update_ns) * 1e-9 / fv_tau_s);
+    endfunction
 
     task automatic leak_to_now();
         vout_v = vout_v * $exp(-($realtime - last_update_ns) * 1e-9 / fv_tau_s);

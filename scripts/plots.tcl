@@ -82,7 +82,7 @@ write_data [file join $work trim_line.txt] $rows
 write_data [file join $work trim_points.txt] [lmap code $codes period $measured {list $code [expr {1e9 * $period}]}]
 gnuplot "$style
 set output '[file join $out trim.png]'
-set title 'Reference period against trim code, 10 pF, tt (schematic)'
+set title 'Reference period against trim code, 10 pF, tt (extracted CFOA core)'
 set xlabel 'trim code'
 set ylabel 'period (ns)'
 set xrange \[0:63\]
@@ -97,7 +97,7 @@ foreach picofarads {5 10 20 50} {
     lappend rows [list $picofarads [dict get $figures period_${picofarads}pf_ns]]
 }
 write_data [file join $work lin.txt] $rows
-points_and_line $style [file join $out period.png] "Sensor period at the calibrated code, tt (schematic)" \
+points_and_line $style [file join $out period.png] "Sensor period at the calibrated code, tt (extracted CFOA core)" \
     "sensor capacitance (pF)" "period (ns)" 0:55 [file join $work lin.txt] "generator transient"
 
 # Converter output against frequency
@@ -109,3 +109,16 @@ foreach frequency [lindex $columns 1] settled [lindex $columns 2] {
 write_data [file join $work fv.txt] $rows
 points_and_line $style [file join $out fv.png] "Settled differential output against frequency, tt (schematic)" \
     "frequency (kHz)" "VOUTP - VOUTN (V)" 0:1000 [file join $work fv.txt] "converter transient"
+
+# Reference frequency over temperature after one calibration at 27 C
+set columns [measure::read_columns [file join $runs model tt drift.txt]]
+write_data [file join $work drift.txt] [lmap temperature [lindex $columns 0] drift [lindex $columns 1] {list $temperature $drift}]
+gnuplot "$style
+set output '[file join $out drift.png]'
+set title 'Reference frequency against temperature, calibrated at 27 C, tt (model)'
+set xlabel 'temperature (C)'
+set ylabel 'change from 27 C (%)'
+set xrange \[-40:125\]
+set yrange \[-3.5:3.5\]
+plot '[file join $work drift.txt]' with linespoints pt 7 ps 0.8 title 'model', \\
+     3 with lines dt 2 lc rgb 'gray' title 'stretch limit', -3 with lines dt 2 lc rgb 'gray' notitle"
