@@ -44,9 +44,8 @@ check: all
 	signoff run signoff/cfoa.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
-# calibration logic: Verilator model for d_cosim, testbench, reset test, d_cosim smoke test, and the
-# testbench's provisional corner parameter sets, written from the tt set
-.PHONY: logic-tb logic-reset logic-cosim logic-params
+# calibration logic: Verilator model for d_cosim, testbench, reset test, d_cosim smoke test
+.PHONY: logic-tb logic-reset logic-cosim
 LOGIC_RTL := rtl/helka_cal.sv rtl/helka_cal_cosim.sv
 
 logic: build/logic/helka_cal_cosim.so
@@ -75,9 +74,6 @@ logic-cosim: logic
 # the logic's stock OpenROAD flow to 6_final, with its route violations, slacks and derate
 flow:
 	tclsh scripts/flow.tcl build/flow
-
-logic-params:
-	tclsh tests/logic/corner_params.tcl
 
 # every trim code by transient at tt, about 40 minutes, under the tripled time-outs of
 # sweeps/trim_full.toml; the summary and each code's period go to build/trim-full.log

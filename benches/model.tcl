@@ -4,6 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts oscsim.tcl]
 source [file join $root benches trim.tcl]
+source [file join $root benches lin.tcl]
 
 namespace eval model {
     variable target [expr {1.0 / 470e3}]
@@ -191,6 +192,18 @@ proc model::reference_only {line} {
         residual_pct [dict get $line residual_pct]]
 }
 
+# Largest change in % of the reference period from its value at the fit point
+proc model::period_drift_pct {nominal periods} {
+    if {[llength $periods] == 0} {
+        error "model: no temperature points"
+    }
+    set worst 0.0
+    foreach period $periods {
+        set worst [expr {max($worst, abs(100.0 * ($period / $nominal - 1.0)))}]
+    }
+    return $worst
+}
+
 # Value and slope terms of a quadratic in d through (0, 0) and two points, as {first second}
 proc model::quadratic {d1 y1 d2 y2} {
     set second [expr {($y1 / $d1 - $y2 / $d2) / ($d1 - $d2)}]
@@ -280,8 +293,8 @@ proc model::run_model {params drift} {
         error "model: the model run did not reach its end (log in $log)"
     }
     set figures [measure::read_figures $log]
-    foreach name {trim_code cal_err ref_freq_khz p20_ns sq_20pf_ns lin_err_pct intercept_ns lin_err_all_pct
-            step_max_pct step_min_pct down_pct up_pct fs_v vd_50pf_v ripple_mv} {
+    foreach name {trim_code cal_err ref_freq_khz p20_ns sq_20pf_ns lin_err_pct intercept_ns lin_fine_pct
+            intercept_fine_ns lin_fine_all_pct step_max_pct step_min_pct down_pct up_pct fs_v vd_50pf_v ripple_mv} {
         if {![dict exists $figures $name]} {
             error "model: the model run printed no $name (log in $log)"
         }
@@ -427,11 +440,14 @@ proc model::main {} {
         oscsim::stop
 
         set changes {}
+        set periods {}
         foreach temperature $temperatures {
             set period [period_at_temperature $code $temperature]
             measure::figure ref_[string map {- m} $temperature]c_ns [expr {1e9 * $period}]
             lappend changes [expr {$temperature - $env(SIGNOFF_TEMP)}] [expr {$period / $nominal - 1.0}]
+            lappend periods $period
         }
+        measure::figure ref_drift_pct [period_drift_pct $nominal $periods]
         lassign [quadratic {*}$changes] first second
         dict set terms temp_1_per_k $first
         dict set terms temp_2_per_k2 $second
@@ -447,6 +463,10 @@ proc model::main {} {
         measure::figure $name $value
     }
     measure::figure p20_transistor_ns [expr {1e9 * $checked}]
+    set transistor [lin::figures {5 10 20 50} [list [dict get $sensor_runs 5] [dict get $sensor_runs 10] $checked \
+        [dict get $sensor_runs 50]]]
+    measure::figure lin_transistor_pct [dict get $transistor lin_err_pct]
+    measure::figure intercept_transistor_ns [dict get $transistor intercept_ns]
     measure::figure p20_err_pct [expr {100.0 * abs(1e-9 * [dict get $figures p20_ns] / $checked - 1.0)}]
 }
 

@@ -2,17 +2,22 @@ Helka datasheet
 ===============
 
 Helka measures an external capacitance of 5 to 50 pF on IHP SG13G2. The sensor sets the period of a
-relaxation generator, which is available as a square wave (SQ) and, through a switched-capacitor
-frequency-to-voltage converter, as a differential DC voltage (VOUTP, VOUTN). At power-up the
-calibration logic trims the generator so that the on-chip 10 pF reference runs at 470 kHz, and then
-switches the generator over to the sensor.
+relaxation generator built around a current-feedback amplifier, which is available as a square wave
+(SQ) and, through a switched-capacitor frequency-to-voltage converter, as a differential DC voltage
+(VOUTP, VOUTN). At power-up the calibration logic trims the generator so that the on-chip 10 pF
+reference runs at 470 kHz, then switches the generator over to the sensor and watches it.
 
-Every figure in this datasheet is marked with where it comes from. At present that is always the
-schematic, simulated in ngspice by the sign-off runs named below. No figure comes from the model, which does
-not exist yet, or from the extracted CFOA layout, which was drawn after these runs. Since those runs
-the CFOA's Z mirrors were rebuilt in strong inversion and the core was drawn, so the figures here
-describe the earlier circuit. The project overview gives the figures of the present one, from a
-sign-off run with the extracted core.
+Every figure here is marked with where it comes from:
+
+- extracted: the CFOA core simulated from its drawn layout (capacitance only), with the other
+  blocks as schematics with estimated wire loads;
+- schematic: a bench that does not hold the CFOA (the converter);
+- model: the real-number model of the channel, fitted at that corner to block runs;
+- RTL or routed netlist: the calibration logic.
+
+Unless a line names another run, the figures and plots come from the sign-off run of commit
+@COMMIT@ (``signoff run signoff/helka.toml``, whole, by ``.ci/run`` in a clean clone), and the
+plots were drawn from it by ``make plots``.
 
 Pins
 ----
@@ -41,7 +46,7 @@ Pins
      - 1.30 V, drawn by the macro at up to +-10 uA
    * - SENS
      - analog
-     - sensor pad; held at VSS while the reference is selected
+     - sensor pad, with its ESD diodes
    * - T5..T0
      - VDDL input
      - trim code, from the calibration logic or from pins
@@ -53,7 +58,7 @@ Pins
      - square wave at the generator's frequency
    * - VOUTP, VOUTN
      - analog output
-     - differential DC voltage proportional to frequency, centred on VREF
+     - differential DC voltage proportional to frequency, centred on VREF, for a 10 pF load each
 
 The calibration logic, ``helka_cal``, sits beside the macro in the chip's logic.
 
@@ -69,300 +74,202 @@ The calibration logic, ``helka_cal``, sits beside the macro in the chip's logic.
      - 64 MHz clock
    * - rst_n
      - in
-     - asynchronous reset, active low
+     - asynchronous reset, active low, released on the clock
    * - osc
      - in
      - SQ, synchronised inside
    * - ext, trim_ext[5:0], sel_ext
      - in
-     - with ext high, code and select come from these pins and nothing is calibrated
+     - with ext high, code and select come from these pins, nothing is calibrated or watched,
+       done is high and err low
    * - trim[5:0], sel
      - out
      - to T5..T0 and SELS
-   * - done, err
+   * - done
      - out
-     - calibration finished; err when the verify count is more than 8 counts from 545 or no
-       edge arrives within 64 us
+     - calibration finished, the sensor is selected
+   * - err
+     - out
+     - a calibration error (held until reset or pin mode), or a sensor fault (live), see below
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Corners simulated
+   * - VDD
+     - 3.0 to 3.6 V
+     - 3.3 V (tt), 3.0 V (ss_cold, ss_hot), 3.6 V (ff_cold)
+   * - VDDL
+     - 1.08 to 1.32 V
+     - 1.2, 1.08, 1.08, 1.32 V
+   * - Temperature
+     - -40 to 125 C
+     - 27, -40, 125, -40 C
+   * - Sensor
+     - 5 to 50 pF to VSS
+     -
+   * - Clock of helka_cal
+     - 64 MHz
+     -
+
+The ss corners take the worst-case resistors, capacitors and bipolars of the kit, and ff_cold the
+best-case ones.
 
 Operation
 ---------
 
-After reset the logic discards three SQ periods, then counts the clock over four periods (545
-counts at 470 kHz) for each trial code of a successive-approximation search from 100000. It keeps
-the nearer of the last code and its neighbour, counts once more on the reference, raises done and
-selects the sensor. The whole calibration takes about 92 us at 470 kHz, in the logic's testbench and in the cal runs
-(done rises about 92 us after reset is released). From then on the period is
+After reset the logic lets three SQ periods pass, then counts the clock over four periods for each
+trial code of a successive-approximation search that starts at 100000. 545 counts are 470 kHz. It
+keeps the nearer of the last code and its neighbour, counts once more on the reference, selects the
+sensor and raises done. In the model bench's runs done rises @CAL_US@ us after the first SQ edge at
+tt (model and RTL), and the whole circuit in the cal bench calibrates at codes @CODES@ at tt, ss_cold,
+ss_hot and ff_cold (extracted).
 
-    T = 2 C (R1 || R3) ln((2 R2 - R1) / R1) + t_edge
-
-where t_edge is the generator's switching time. The converter's differential output is
-4 f CA VREF RB, about 1.1 V at 940 kHz, filtered with a time constant of 60 us.
-
-An open sensor leaves only the pad and CX parasitics, so the generator runs at a few megahertz and
-the converter's output sits at its swing limit. A sensor shorted to VSS stops the generator, and the
-output decays towards zero. Neither state should damage or latch the macro. Both follow from the
-circuit and neither has been simulated yet.
-
-Figures
--------
-
-All figures below come from the schematic, in one run of ``signoff run signoff/helka.toml`` on
-commit 852f276. A range gives the least and greatest mismatch samples,
-or for duty_5pf the mean minus and plus three sigma of 20 samples. "no value" means the run gave no
-figure; the reason is on the pending list (``signoff/pending``).
+The verify count must lie within 537 to 552, the counts of 470 kHz within 1.5 %. Because a count of
+four periods reads either of two neighbouring values, a reference from -1.51 to +1.62 % can pass
+and one just inside the limit can be flagged. After the handover the logic goes on counting each
+sensor period. The flags are:
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 20 14 14 14 16
+   :widths: 40 30 30
 
-   * - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - main_tt
-     - ≥ 462.95, ≤ 477.05 kHz
-     - 468.3
-     -
-     -
-     -
-   * - ref_freq
-     - ≥ 462.95, ≤ 477.05 kHz
-     - 468.3
-     - 469.9
-     - 468.3
-     - no value
-   * - period_lin
-     - ≤ 0.5 %
-     - 0.2466
-     - 0.2837
-     - 0.3515
-     - 0.1774
-   * - period_intercept
-     - reported ns
-     - 480
-     - 449.4
-     - 509.5
-     - 500.9
-   * - fv_lin
-     - ≤ 1.0 % FS
-     - 0.02057
-     - 0.05973
-     - 0.07791
-     - 0.004097
-   * - fv_full_scale
-     - ≥ 0.8 V
-     - 1.096
-     - 1.314
-     - 1.353
-     - 0.8796
-   * - duty_5pf
-     - ≥ 48, ≤ 52 %
-     - 47.49 to 52.3
-     - 46.98 to 52.05
-     - 47.64 to 51.87
-     - 47.26 to 52.8
-   * - vdd_shift
-     - ≤ 0.5 %
-     - 0.3488
-     -
-     -
-     -
-   * - supply_current
-     - ≤ 560 uA
-     - 209.8
-     -
-     -
-     -
-   * - temp_drift
-     - ≤ 3 (stretch) %
-     - no value
-     -
-     -
-     -
-   * - ripple_50pf
-     - ≤ 12 (stretch) mV
-     - 9.012
-     - 8.957
-     - 8.919
-     - 9.12
-   * - trim_step
-     - ≤ 1.2 %
-     - 1.053
-     - 1.066
-     - 1.036
-     - 1.063
-   * - trim_monotonic
-     - ≥ 0 %
-     - 0.7811
-     - 0.7849
-     - 0.7769
-     - 0.7802
-   * - trim_down
-     - ≥ 25 %
-     - 27.06
-     - 27.47
-     - 26.78
-     - 27.1
-   * - trim_up
-     - ≥ 25 %
-     - 29.45
-     - 29.5
-     - 29.2
-     - 29.56
-   * - trim_step_mismatch
-     - ≤ 1.2 %
-     - 1.032 to 1.096
-     -
-     -
-     -
-   * - trim_monotonic_mismatch
-     - ≥ 0 %
-     - 0.7524 to 0.7896
-     -
-     -
-     -
-   * - ota_pm_diff
-     - ≥ 60 deg
-     - 85.72
-     - 84.7
-     - 86.33
-     - 85.24
-   * - ota_pm_cm
-     - ≥ 45 deg
-     - 71.23
-     - 73.21
-     - 71.9
-     - 70.11
-   * - start_osc
-     - ≤ 20 us
-     - no value
-     - no value
-     - 3.897
-     - no value
-   * - start_cm
-     - ≤ 50 mV
-     - no value
-     - no value
-     - 1.276
-     - no value
-   * - model_p20
-     - ≤ 1.0 %
-     - no value
-     - no value
-     - no value
-     - no value
-   * - logic_bench_failures
-     - ≤ 0
-     - 0
-     -
-     -
-     -
-   * - logic_bench_checks
-     - ≥ 1
-     - 1521
-     -
-     -
-     -
-   * - logic_reset
-     - ≤ 0
-     - 0
-     -
-     -
-     -
-   * - logic_route
-     - ≤ 0
-     - no value
-     -
-     -
-     -
-   * - logic_setup
-     - ≥ 0 ns
-     - no value
-     -
-     -
-     -
-   * - logic_hold
-     - ≥ 0 ns
-     - no value
-     -
-     -
-     -
-   * - logic_derate
-     - ≥ 5 %
-     - no value
-     -
-     -
-     -
-   * - review_late_start
-     - ≤ 0
-     - 0
-     -
-     -
-     -
-   * - review_error_flag
-     - ≤ 0
-     - 0
-     -
-     -
-     -
-   * - review_clamp_tempco
-     - ≤ 3 %
-     - 2.978
-     -
-     -
-     -
-   * - cfoa_window_low
-     - ≥ 0 mV
-     - 177.6
-     - 25.65
-     - 220.3
-     - 184.5
-   * - cfoa_window_high
-     - ≥ 0 mV
-     - 366
-     - 8.804
-     - 68.38
-     - 681.6
-   * - cfoa_vz_high
-     - ≥ 0.35, ≤ 0.40 V
-     - 0.348
-     - 0.374
-     - 0.3755
-     - 0.3269
-   * - cfoa_vz_low
-     - ≥ 0.35, ≤ 0.40 V
-     - 0.3513
-     - 0.3782
-     - 0.382
-     - 0.3268
-   * - cfoa_vz_match
-     - ≥ -2, ≤ 2 %
-     - -0.9412
-     - -1.122
-     - -1.701
-     - 0.03432
+   * - Condition
+     - err
+     - After it
+   * - no SQ edge for 4096 clocks (64 us) during calibration
+     - raised, held
+     - done rises, the code stays where the search was
+   * - verify count outside 537 to 552
+     - raised, held
+     - done rises with the final code
+   * - no SQ edge for 64 us on the sensor
+     - raised, live
+     - cleared by the first good period once the generator runs again
+   * - a sensor period under 54 clocks (0.84 us)
+     - raised, live
+     - cleared by the next period of 54 clocks or more
 
-.. image:: plots/trim.png
+The period in flight at the handover and the two after it are not judged. The 54-clock limit comes
+from the specification's 5 pF period (1.064 us) less the reference capacitor's corner. The
+generator as built runs slower than that at 5 pF, because of the intercept of its period line, so
+a load of about 2 to 5 pF is not flagged (the model puts the 54-clock point at 1.8 to 2.8 pF).
+
+A sensor shorted to VSS stops the generator, and err rises 64 us after the last edge while the
+converter's output decays towards zero. With the sensor open, the generator as built runs a few
+periods and then rests at its balanced point with SQ high (design review, R21), so err rises in the
+same way. These two come from the logic's testbench (RTL) and from the design review's runs of the
+generator at tt (extracted). Neither state damages or latches the macro.
+
+Period against capacitance
+--------------------------
+
+The generator's period at trim code n is
+
+    T = 2 C (R1 || R3(n)) ln((2 R2 - R1) / R1) + t_flip
+
+with R1 = R3 = 100 kohm and R2 = 470 kohm at the mid code, where t_flip is the time that the CFOA
+takes to flip, twice a period. The flip makes the period line's intercept, @INTERCEPT_TT@ ns at tt
+and @INTERCEPT_RANGE@ ns over the corners (extracted), so at 5 pF the generator runs near 740 kHz and
+at 50 pF near 120 kHz instead of the 940 and 94 kHz of the formula alone. The intercept moves with
+the corner, and the one calibration on the 10 pF reference does not remove that part.
 
 .. image:: plots/period.png
 
+At tt the calibrated generator gives @PERIODS_TT@ ns at 5, 10, 20 and 50 pF (extracted).
+
+Trim
+----
+
+The R3 string is graded so that each code moves the period by about 1 % below the mid code and
+0.8 % above it. The plot shows the reference period at every code at tt: a DC table of the string
+with the period line fitted to eight codes simulated by transient (extracted).
+
+.. image:: plots/trim.png
+
+Frequency to voltage
+--------------------
+
+Each half period a capacitor CA charged to VREF is dumped across the integrator's summing nodes,
+so the settled differential output is 4 f CA VREF RB, filtered by RB CB (about 60 us at tt). The
+converter's figures come from the fv bench, which drives it with a real-edge square (schematic).
+
 .. image:: plots/fv.png
 
-The trim plot's line comes from the trim bench's DC table of the tap string and its period line,
-and its points are the generator transients at eight codes. The other two plots show the lin and fv
-benches at tt. All three come from the sign-off run named above, made by ``make plots``.
+Drift over temperature
+----------------------
+
+After one calibration at 27 C the reference frequency moves by at most @DRIFT@ % over -40 to
+125 C (model, tt). The model's temperature terms come from transistor runs of the reference at the
+calibrated code at -40 and 125 C, which move the period by @REF_DRIFT@ % (extracted).
+
+.. image:: plots/drift.png
+
+Supply current
+--------------
+
+The macro draws @IDD@ uA from VDD and VDDL together at 3.3 V, tt, in the sensor phase after the
+calibration (extracted, 20 pF sensor). The logic runs in d_cosim there and draws nothing in the
+simulation. Its own share comes from the flow's vectorless power estimate of the routed logic,
+@POWER_SLOW@ uW at the slow corner and @POWER_FAST@ uW at the fast one (routed netlist), because its
+clock runs on after the calibration for the sensor monitor.
+
+Results
+-------
+
+A range gives the least and greatest mismatch samples, or for duty_5pf the mean minus and plus
+three sigma of 20 samples. "no value" means the run gave no figure, and the reason is on the
+pending list (``signoff/pending``). Rows whose names start with review_, cfoa_, clamp_ and model_
+are the project's own.
+
+@RESULTS@
+
+The model
+---------
+
+``model/helka_model.sv`` is a real-number model of one channel. With the sensor selected, the
+period at code n and sensor capacitance C is
+
+    T = k (R1 || R3(n)) (C + Cpar) + 2 tau ln((C + Cpar) / Cref) + t0
+
+and with the reference selected, C + Cpar is Cref and the log term is 0. R3(n) is the string's DC
+table and R1 an effective value that makes the reference a line in R1 || R3. tau is the flip's
+regeneration time constant, and the generator rests where (R1 || R3) times the capacitance is below
+tau. Temperature and supply scale the period by quadratic terms about the fit point. The converter
+adds a packet of G / (2 RB CB) at each flip, which leaks with RB CB, so that the settled output is
+G f. The model's parameters at each corner, fitted by its bench in the run named above:
+
+@MODEL_PARAMETERS@
+
+At ss_cold, ss_hot and ff_cold the temperature and supply terms are 0, not fitted. The sensor's part
+is fitted at the calibrated code, and at other codes it follows the reference line's scaling, which
+the runs at ss_cold showed to be up to about 2 % off at 50 pF and 18 codes away. The model's ripple
+is the packet step, about 9.7 mV at every frequency, where the transistors give 9.0 mV at 94 kHz and
+less at higher frequencies. Below 5 pF the model has no run to hold it.
+
+Layout
+------
+
+The CFOA core is drawn in Magic (111.6 by 212.3 um), with its matched pairs in common centroid and
+dummies at the row ends. ``signoff run signoff/cfoa.toml`` passes its DRC, LVS and window rows.
+
+.. image:: plots/cfoa_layout.png
+
+The calibration logic goes through the stock OpenROAD flow for sg13g2_stdcell with slow and fast
+corners and a 5 % derate: @FLOW_CELLS@ cells on a die of @FLOW_DIE@ um, @FLOW_SETUP@ ns of setup
+slack and @FLOW_HOLD@ ns of hold slack, with no routing violation (routed netlist).
 
 Known limits of this version
 ----------------------------
 
-The switching time of the generator is longer than planned (about 200 ns an edge against 60 ns), so
-part of the period does not scale with C and moves with supply and temperature. The duty-cycle
-spread with mismatch is too wide at every corner, and the period over temperature moves by nearly
-3 %. VZ follows the rppd corner and leaves its 0.35 to 0.40 V band at tt and ff_cold. At tt,
-ss_cold and ff_cold the start-up bench stops in ngspice, and at ff_cold the calibration bench
-stops in the supply ramp, so those figures are not shown. The logic's clock is enabled, not gated, so after calibration it still draws from VDDL; its
-current has not been simulated. The calibration bench runs with a 20 ns maximum time step, which
-reads the generator about 0.4 % fast against the 5 ns step of the generator benches. Its figures are
-consistent with each other, since the logic and the measurement see the same waveform.
+The flip of the generator is slow, which leaves two rows unmet: period_lin at ss_hot and duty_5pf
+at ff_cold. VZ follows the rppd corner and leaves its 0.35 to 0.40 V band at ff_cold. The figures
+and the reasons are on the pending list. The open sensor stops the generator instead of letting it
+run fast, and loads of about 2 to 5 pF are not flagged. The logic's clock is not gated after the
+calibration.

@@ -73,8 +73,9 @@ Findings
      - rppd's temperature coefficient alone spans nearly 3 % over -40 to 125 C.
      - stretch row temp_drift
      - Drift taken as the largest deviation from 27 C.
-     - The model is not built yet. Row ``review_clamp_tempco`` measures the drift on the
-       transistors.
+     - Row ``temp_drift`` from the model bench at tt, after one calibration of the model at 27 C,
+       and row ``review_clamp_tempco`` on the transistor runs that the model takes its temperature
+       terms from. See Results in the project overview.
    * - R8
      - The bench budgets add to more than 30 minutes on 8 cores.
      - CI target
@@ -93,9 +94,10 @@ Findings
        a mid-range code 3.4 % off is reported as good because err is checked only at the end codes.
      - blocks ref_freq
      - The logic discards the first three SQ periods after reset, and raises err at any final code
-       whose verify count is more than 8 counts (1.5 %) from 545.
-     - Rows ``review_late_start`` and ``review_error_flag`` of ``logic_tb``: 0 failed checks out of
-       1521 in all.
+       whose verify count is outside 537 to 552, the counts of 470 kHz within 1.5 % (first more
+       than 8 counts from 545, which let 553 counts, 462.93 kHz, pass).
+     - Rows ``review_late_start`` and ``review_error_flag`` of ``logic_tb``, now around the model at
+       the four corners' parameter sets: 0 failed checks, see Results in the project overview.
    * - C2
      - A plain MOS clamp on Z still carries current at the flip, which moves the thresholds with
        temperature by several per cent.
@@ -295,3 +297,112 @@ mirror alone.
 The reviewer found the MC4 loop better damped with the capacitor (an AC run of the mirror piece
 showed no peaking at 0.25 to 7.25 uA at tt and ss_cold), the gates well inside the rails, and no
 dead state at power-up, since the capacitor has no DC path.
+
+Review of the sensor monitor and the channel model
+--------------------------------------------------
+
+The calibration logic gained a monitor of the sensor after the handover, and the real-number model
+of the channel and its bench were built. Both were first simulated (the logic's testbench, and the
+model bench at the four corners) and then given to a reviewer who had the specification, the plan
+and the change. The reviewer worked cases in Icarus on copies of the logic and the model and read
+the model bench's runs, and ran no ngspice bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and what it gave
+   * - F1
+     - The three sensor runs fix the model's sensor part exactly at one code, so the 20 pF run
+       checks an interpolation. A straight line through the 10 and 50 pF runs would miss 20 pF by
+       only 0.70 to 0.95 % at three corners, and 1 % of the 20 pF period is about 0.46 % of the
+       50 pF period, so model_p20 can pass with the model's linearity wrong by nearly the whole
+       limit.
+     - risks the model's acceptance
+     - The 20 pF run is the one that the specification names, and it is left out of the fit. A
+       check at another code is out of reach, because the sensor's periods away from the
+       calibrated code do not follow the reference line (see the design failures). The bench
+       prints the model's four-point linearity beside the transistors' own from the same runs
+       (``lin_err_pct`` and ``lin_transistor_pct``), not held.
+     - ``model`` at every corner, in Results of the project overview.
+   * - F2
+     - The fitted parasitic of the sensor arm (0.14 to 1.22 pF) has no anchor below 5 pF, under
+       the pad's own 0.24 pF at ss_cold, and the logic's testbench passed an open sensor whenever
+       the model gave it a legal period.
+     - risks the open-sensor coverage (R21)
+     - The testbench now requires err for an open sensor whatever the model gives. No open-sensor
+       transistor run is fitted, because today's generator rests with the sensor open (R21). The
+       datasheet states the open sensor from the circuit, not from the model.
+     - ``logic_tb``: the open sensor is flagged at all four parameter sets (the watchdog where the
+       model rests, the short period at ff_cold, 0.438 us).
+   * - F3
+     - The model bench takes 7 to 10.5 minutes a corner against the plan's 4, and its runs repeat
+       ones of other benches (the lin bench's sensor runs, the trim bench's codes, the fv bench's
+       940 kHz, the tempco bench's temperatures).
+     - risks the 30-minute CI aim
+     - Benches share no results, so the runs stay. The tempco bench went out, and
+       ``review_clamp_tempco`` reads the model bench's transistor runs at -40 and 125 C. The planted
+       model fault aims at a row held at tt, so it reruns the model bench once.
+     - CI's run time, in the project overview.
+   * - F4
+     - With the monitor the logic's clock never stops. The flow's vectorless estimate gives 295 uW
+       at the slow corner and 460 uW at the fast one (about 270 and 350 uA from VDDL), against the
+       plan's 5 uA for the logic after calibration.
+     - risks the supply budget
+     - Not mended here. The macro's 213 uA and the logic's share together stay under the 560 uA of
+       supply_current, whose figure is the macro's alone. Gating the clock of the search registers
+       and running the monitor from an enabled slower tick would take most of it out.
+     - ``logic_flow`` prints ``power_slow_uw`` and ``power_fast_uw``.
+   * - F5
+     - The model's ripple is the packet step, 9.7 mV at every frequency, where the fv bench gives
+       9.0, 7.2 and 5.6 mV at 94, 470 and 940 kHz at tt.
+     - minor
+     - Not mended. The model is 8 % high at 94 kHz, where the stretch row reads the ripple. The
+       datasheet says so.
+     - ``model`` prints ``ripple_mv`` at 50 pF.
+   * - F6
+     - The model's linearity used a dense line under the lin bench's names, a different measure.
+     - minor
+     - The four-point figures keep the names, and the dense ones are ``lin_fine_pct``,
+       ``intercept_fine_ns`` and ``lin_fine_all_pct``.
+     - ``model`` and the stretch row ``model_lin_fine``.
+   * - F7
+     - The logic testbench's provisional parameter sets no longer matched the model's equation
+       (tt calibrated at code 47, ff_cold at the end code 63).
+     - minor
+     - The four sets are now written by ``make model-params`` from the model bench's runs.
+     - ``logic_tb``: codes 32, 14, 14 and 55, as the cal bench's.
+   * - F8
+     - The 54-clock limit sits well under the 5 pF period that the generator reaches today (79.6
+       clocks at ss_hot), so loads from about 2 to 5 pF pass unflagged.
+     - minor
+     - Kept. The limit is set by the specification's 5 pF period (1.064 us) and the reference
+       capacitor's corner, which is what the generator will run at once its flip is shortened.
+       The datasheet gives the band.
+     - ``logic_tb``, the 53 and 54 clock cases.
+   * - F9
+     - A four-period verify count reads either of two neighbouring counts, so err low holds the
+       reference only to -1.51 to +1.62 %.
+     - minor
+     - Kept. The datasheet gives the band.
+     - ``logic_tb``, the limit cases at 536, 537, 552 and 553 counts.
+   * - F10
+     - In pin mode the monitor is held, so a sensor selected from the pins is not watched.
+     - minor
+     - Kept. Pin mode hands the macro to the chip, and the datasheet says err is low there.
+     - ``logic_tb``, pin mode.
+   * - F11
+     - The model's loader took a repeated line in place of a missing one.
+     - minor
+     - Every name and code must appear once, and an unknown name stops the run.
+     - ``tests/test_model.tcl``, eight damaged files.
+
+The reviewer found sound: the watchdog at exactly 4096 and 4097 clocks, the three periods left
+unjudged at the handover and after a time-out, no hang, no latch, one clock domain, every state and
+phase reachable, no false err on a good sensor from 5 to 50 pF, no log of a non-positive number in
+the model, a well-conditioned fit, the converter's one-pole extraction (within 0.03 % of the fv
+bench) and the meaning of the drift figure.

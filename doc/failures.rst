@@ -458,6 +458,35 @@ Cold-corner stops while the pump switches
   diodes it names the VDD node instead. KLU, rshunt=1e12 or 1 nF on each supply only moved the
   stop to a later flip, and itl4=50 did not move it.
 
+Model
+-----
+
+Flip term in ln(R C)
+  The first model carried the flip as 2 tau ln(R C / tau), with R1 fitted with the other five
+  parameters to the reference at codes 0, 32 and 63 and the sensor at 5, 10 and 50 pF. At tt the
+  fit stopped at a 0.18 % miss with the sensor's parasitic pinned at zero, because the reference
+  periods are convex in R1 || R3 at R1 = 100 k, where a log of R could only bend them the other
+  way. The reference is now a line in R1 || R3 with R1 fitted, as in the trim bench (143 k at tt,
+  152 k at ss_cold), and the flip term depends on the capacitance alone, 2 tau ln(C / Cref).
+
+Sensor periods away from the calibrated code
+  With the sensor's part fitted at code 32, the model missed the transistors' 20 pF period at
+  code 14 by 1.2 % at ss_cold (3462 against 3504 ns), over the 1 % of model_p20. The lin bench's
+  runs at code 14 showed why. Between codes 32 and 14 the period moves as 30.5 ns/pF times
+  (C + 2.0 pF), so about 2 pF of CX scales with R1 || R3, while the curvature of the periods in C
+  asks for 0.5 pF. Neither one parasitic nor a second one fitted from a fourth run at code 14 met
+  the code-14 periods at 5 and 50 pF within 1 %. The tap string's own distributed capacitance,
+  which grows with the code, is the likely cause and was not modelled. The model now calibrates on
+  its reference line first, and the sensor runs and the 20 pF check are taken at the code that
+  this gives. model_p20 then read 0.14 % at ss_cold and 0.0005 % at ff_cold (codes 14 and 55). At
+  other codes the sensor's periods follow the reference line's scaling, which can be about 2 % off
+  at 50 pF and 18 codes away. The datasheet says so.
+
+Strings in a case statement
+  Icarus compared the parameter names of the model's file in a ``case`` on a ``string`` as
+  bit vectors and stopped at every line ("%cmp/u operand width mismatch"). The names are matched
+  by an if-else chain.
+
 Calibration logic
 -----------------
 
@@ -471,3 +500,54 @@ Redirection in `let`
 Coarse digital oscillator
   d_osc could not make a clean 64 MHz clock, so the bench clock is a NAND gate that inverts its own
   output every half period.
+
+Verify window past the limit
+  The calibration error was raised more than 8 counts from 545, so a verify count of 553 passed.
+  Four periods at 462.95 kHz are 552.97 counts, so 553 is 462.93 kHz, just outside 470 kHz within
+  1.5 %, because 545 itself is 469.7 kHz and the window was centred on it. The good counts are now
+  537 to 552, and the testbench's limit cases moved with them (552 good, 553 flagged).
+
+Provisional parameters out of trim range
+  The logic testbench's first parameter sets for the slow and fast corners moved the reference
+  capacitor by 10 % and the resistors by 8 % from the tt set. With the model's new flip term the
+  ff_cold set then ran 7 % fast at code 63, beyond the trim. They were remade with 5 % on the
+  passives until the model bench's own sets replaced them.
+
+False time-out at the start of a run
+  The testbench first started the logic's oscillator input on a fall and then a rise of the model,
+  which kept it silent for up to a whole period, and in the slow-generator case (60 us half
+  periods) that tripped the 64 us watchdog. The input now follows the model at once.
+
+Stopped generator timed from the wrong edge
+  The time-out of a generator stopped in the search read 63.7 us, because it was timed from the
+  moment the testbench held the input, not from the last real edge. It is timed from the last SQ
+  edge.
+
+Empty names in Icarus
+  A conditional expression on an element of a string array printed "get_word not implemented for
+  vvp_darray_string" and blank state names in the coverage report. An if-else gives the names.
+
+Logic flow
+----------
+
+Derate in one command
+  ``set_timing_derate -early 0.95 -late 1.05`` stops OpenSTA ("only one of -early and -late can be
+  specified"), so the SDC gives the two derates in two commands. The flow carries both into every
+  stage's SDC, 6_final.sdc too.
+
+Platform tracks off the pins
+  The platform laid the Metal2 to Metal5 tracks at the technology's two pitches swapped, so most
+  missed the cells' pins. Pin access took 54 s and routing 4 minutes, with 476 violations after the
+  first pass. Our own tracks at the technology's pitches (flow/make_tracks.tcl) took 9 s and
+  1.6 minutes, side by side on the same RTL.
+
+No derate to read back
+  OpenSTA can set and unset a derate but not report it. The measurement times the worst register
+  path, takes the derates out, and times the same path again pin by pin, because the worst path by
+  slack can change when the derates go. A 4 %/3 % SDC gave 3.000 %, so the figure follows the SDC.
+  OpenSTA keeps delays in single precision and the raw ratio read 4.99999 %, so the percentage is
+  rounded to 0.001 %.
+
+Empty DRC report
+  check_drc writes an empty file when the routing is clean, so an empty file could not tell clean
+  from never written. The session deletes the file first and also counts the markers on the design.

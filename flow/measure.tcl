@@ -68,6 +68,19 @@ foreach {name delay corner arguments derated} $paths {
     lappend figures ${name}_ratio [expr {$derated / [[lindex $ends 0] data_arrival_time]}]
 }
 
+# power, vectorless: the clock runs on after calibration for the sensor monitor, and the inputs
+# switch about once in 64 clocks (SQ at 470 kHz is one edge in 68)
+set_power_activity -input -activity 0.015
+foreach corner $::env(CORNERS) {
+    sta::redirect_string_begin
+    report_power -corner $corner
+    set text [sta::redirect_string_end]
+    if {![regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $text -> total]} {
+        error "no total in the power report at the $corner corner"
+    }
+    lappend figures power_${corner}_uw [expr {1e6 * $total}]
+}
+
 # size
 set cells 0
 foreach instance [[ord::get_db_block] getInsts] {

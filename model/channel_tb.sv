@@ -54,42 +54,48 @@ module channel_tb;
         return channel.period_at(code, 1'b1, sensor, 1'b0, channel.fit_temp_c, channel.fit_vdd_v);
     endfunction
 
-    // worst distance from the best-fit line over 5 to 50 pF in 0.5 pF steps, in % of the 50 pF period
+    // Worst distance from the best-fit line in % of the 50 pF period: over the specification's four
+    // capacitances (5, 10, 20 and 50 pF), or dense, over 5 to 50 pF in 0.5 pF steps
     real intercept_s;
 
-    function automatic real linearity_pct(input int code);
+    function automatic real linearity_pct(input int code, input bit dense);
         real xs [0:90];
         real ys [0:90];
+        int  count;
         real mean_x;
         real mean_y;
         real sxx;
         real sxy;
         real slope;
         real worst;
+        real deviation;
+        count = dense ? 91 : 4;
+        for (int index = 0; index < count; index++) begin
+            if (dense) xs[index] = 5e-12 + 0.5e-12 * index;
+            else       xs[index] = (index == 0) ? 5e-12 : (index == 1) ? 10e-12 : (index == 2) ? 20e-12 : 50e-12;
+            ys[index] = sensor_s(code, xs[index]);
+        end
         mean_x = 0.0;
         mean_y = 0.0;
-        for (int index = 0; index <= 90; index++) begin
-            xs[index] = 5e-12 + 0.5e-12 * index;
-            ys[index] = sensor_s(code, xs[index]);
-            mean_x += xs[index] / 91.0;
-            mean_y += ys[index] / 91.0;
+        for (int index = 0; index < count; index++) begin
+            mean_x += xs[index] / count;
+            mean_y += ys[index] / count;
         end
         sxx = 0.0;
         sxy = 0.0;
-        for (int index = 0; index <= 90; index++) begin
+        for (int index = 0; index < count; index++) begin
             sxx += (xs[index] - mean_x) ** 2;
             sxy += (xs[index] - mean_x) * (ys[index] - mean_y);
         end
         slope = sxy / sxx;
         intercept_s = mean_y - slope * mean_x;
         worst = 0.0;
-        for (int index = 0; index <= 90; index++) begin
-            real deviation;
+        for (int index = 0; index < count; index++) begin
             deviation = ys[index] - (intercept_s + slope * xs[index]);
             if (deviation < 0.0) deviation = -deviation;
             if (deviation > worst) worst = deviation;
         end
-        return 100.0 * worst / ys[90];
+        return 100.0 * worst / ys[count - 1];
     endfunction
 
     // mean period of SQ over count whole periods
@@ -141,15 +147,17 @@ module channel_tb;
         measure_sq(4, period);
         $display("sq_20pf_ns = %0.6f", 1e9 * period);
 
-        // linearity at the calibrated code, and the worst code
-        $display("lin_err_pct = %0.6f", linearity_pct(code));
+        // linearity at the calibrated code, on four points and dense, and dense at the worst code
+        $display("lin_err_pct = %0.6f", linearity_pct(code, 1'b0));
         $display("intercept_ns = %0.6f", 1e9 * intercept_s);
+        $display("lin_fine_pct = %0.6f", linearity_pct(code, 1'b1));
+        $display("intercept_fine_ns = %0.6f", 1e9 * intercept_s);
         worst = 0.0;
         for (int other = 0; other < 64; other++) begin
-            sample = linearity_pct(other);
+            sample = linearity_pct(other, 1'b1);
             if (sample > worst) worst = sample;
         end
-        $display("lin_err_all_pct = %0.6f", worst);
+        $display("lin_fine_all_pct = %0.6f", worst);
 
         // trim table on the reference
         lowest = 1e9;

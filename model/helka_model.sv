@@ -79,58 +79,87 @@ module helka_model (
         return fv_gain_v_per_hz / (2.0 * fv_tau_s);
     endfunction
 
-    // parameter file: "name value" lines, "r3_ohm code value" for the table, # comments
+    localparam int PARAMETERS = 14;
+
+    // index of a parameter name in the file, or -1
+    function automatic int parameter_index(input string name);
+        if (name == "r1_ohm") return 0;
+        if (name == "k_line") return 1;
+        if (name == "cref_f") return 2;
+        if (name == "cpar_f") return 3;
+        if (name == "tau_flip_s") return 4;
+        if (name == "t_fixed_s") return 5;
+        if (name == "fit_temp_c") return 6;
+        if (name == "fit_vdd_v") return 7;
+        if (name == "temp_1_per_k") return 8;
+        if (name == "temp_2_per_k2") return 9;
+        if (name == "vdd_1_per_v") return 10;
+        if (name == "vdd_2_per_v2") return 11;
+        if (name == "fv_gain_v_per_hz") return 12;
+        if (name == "fv_tau_s") return 13;
+        return -1;
+    endfunction
+
+    // parameter file: "name value" lines, "r3_ohm code value" for the table, # comments; every
+    // name and code exactly once
     task automatic load(input string file);
         int    fd;
         int    code;
+        int    index;
         int    found;
-        int    table_count;
-        int    scalar_count;
         real   value;
         string name;
         string line;
+        bit    seen_code [0:63];
+        bit    seen [0:PARAMETERS-1];
         fd = $fopen(file, "r");
         if (fd == 0) $fatal(1, "helka_model: cannot open %s", file);
-        table_count = 0;
-        scalar_count = 0;
+        foreach (seen_code[i]) seen_code[i] = 1'b0;
+        foreach (seen[i]) seen[i] = 1'b0;
         while (!$feof(fd)) begin
             line = "";
             found = $fgets(line, fd);
             if (found == 0 || line.len() < 2 || line[0] == "#") continue;
-            found = $sscanf(line, "%s", name);
-            if (found != 1) continue;
+            if ($sscanf(line, "%s", name) != 1) continue;
             if (name == "r3_ohm") begin
                 if ($sscanf(line, "%s %d %f", name, code, value) != 3 || code < 0 || code > 63)
                     $fatal(1, "helka_model: %s: bad table line: %s", file, line);
+                if (seen_code[code]) $fatal(1, "helka_model: %s: code %0d given twice", file, code);
+                seen_code[code] = 1'b1;
                 r3_ohm[code] = value;
-                table_count++;
             end else begin
-                if ($sscanf(line, "%s %f", name, value) != 2)
+                index = parameter_index(name);
+                if (index < 0 || $sscanf(line, "%s %f", name, value) != 2)
                     $fatal(1, "helka_model: %s: bad line: %s", file, line);
-                scalar_count++;
-                if (name == "r1_ohm") r1_ohm = value;
-                else if (name == "k_line") k_line = value;
-                else if (name == "cref_f") cref_f = value;
-                else if (name == "cpar_f") cpar_f = value;
-                else if (name == "tau_flip_s") tau_flip_s = value;
-                else if (name == "t_fixed_s") t_fixed_s = value;
-                else if (name == "fit_temp_c") fit_temp_c = value;
-                else if (name == "fit_vdd_v") fit_vdd_v = value;
-                else if (name == "temp_1_per_k") temp_1_per_k = value;
-                else if (name == "temp_2_per_k2") temp_2_per_k2 = value;
-                else if (name == "vdd_1_per_v") vdd_1_per_v = value;
-                else if (name == "vdd_2_per_v2") vdd_2_per_v2 = value;
-                else if (name == "fv_gain_v_per_hz") fv_gain_v_per_hz = value;
-                else if (name == "fv_tau_s") fv_tau_s = value;
-                else scalar_count--;
+                if (seen[index]) $fatal(1, "helka_model: %s: %s given twice", file, name);
+                seen[index] = 1'b1;
+                case (index)
+                    0: r1_ohm = value;
+                    1: k_line = value;
+                    2: cref_f = value;
+                    3: cpar_f = value;
+                    4: tau_flip_s = value;
+                    5: t_fixed_s = value;
+                    6: fit_temp_c = value;
+                    7: fit_vdd_v = value;
+                    8: temp_1_per_k = value;
+                    9: temp_2_per_k2 = value;
+                    10: vdd_1_per_v = value;
+                    11: vdd_2_per_v2 = value;
+                    12: fv_gain_v_per_hz = value;
+                    default: fv_tau_s = value;
+                endcase
             end
         end
         $fclose(fd);
-        if (table_count != 64 || scalar_count != 14)
-            $fatal(1, "helka_model: %s holds %0d of 64 table lines and %0d of 14 parameters",
-                   file, table_count, scalar_count);
+        foreach (seen_code[i])
+            if (!seen_code[i]) $fatal(1, "helka_model: %s has no R3 at code %0d", file, i);
+        foreach (seen[i])
+            if (!seen[i]) $fatal(1, "helka_model: %s lacks parameter %0d of %0d", file, i + 1, PARAMETERS);
+        foreach (r3_ohm[i])
+            if (r3_ohm[i] <= 0.0) $fatal(1, "helka_model: %s holds R3 of %g ohm at code %0d", file, r3_ohm[i], i);
         if (r1_ohm <= 0.0 || k_line <= 0.0 || cref_f <= 0.0 || cpar_f < 0.0 || tau_flip_s <= 0.0
-                || fv_tau_s <= 0.0)
+                || fv_gain_v_per_hz <= 0.0 || fv_tau_s <= 0.0)
             $fatal(1, "helka_model: %s holds a parameter out of range", file);
         loaded = 1'b1;
     endtask

@@ -237,6 +237,12 @@ proc flow::run {folder} {
     set sizes [read_figures $figures]
     puts stderr [format "flow: %d cells, die %.1f by %.1f um" [figure $sizes cells $figures] \
         [figure $sizes die_width_um $figures] [figure $sizes die_height_um $figures]]
+
+    # the logic's power, printed beside the held figures
+    variable corners
+    foreach corner $corners {
+        dict set result power_${corner}_uw [format %.1f [figure $sizes power_${corner}_uw $figures]]
+    }
     return $result
 }
 

@@ -1,11 +1,19 @@
-# Results table in Markdown from a sign-off run: one line a row, one column a corner
-#   tclsh scripts/results.tcl RUN_SPEC_FOLDER
+# Results table from a sign-off run, in Markdown or with --rst as a list-table: one line a row,
+# one column a corner, and the netlist that each row's bench simulates
+#   tclsh scripts/results.tcl [--rst] RUN_SPEC_FOLDER
 # Mismatch rows take their bounds from the run's values.csv, the others the figure that each
 # corner's run printed. A run that printed nothing shows as "no value".
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts measure.tcl]
 set corners {tt ss_cold ss_hot ff_cold}
+
+# what each bench simulates; every bench that holds the CFOA takes its extracted core
+set sources [dict create \
+    model "model" logic_tb "RTL" logic_reset "RTL" logic_flow "routed netlist" \
+    fv "schematic" loop "schematic" \
+    window "extracted CFOA" clamp "extracted CFOA" cal "extracted CFOA" duty "extracted CFOA" \
+    lin "extracted CFOA" vsup "extracted CFOA" trim "extracted CFOA" start "extracted CFOA"]
 
 proc fail {message} {
     puts stderr "results: $message"
@@ -85,8 +93,13 @@ proc number {value} {
     return [format %.4g $value]
 }
 
+set rst 0
+if {[lindex $argv 0] eq "--rst"} {
+    set rst 1
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] != 1} {
-    fail "usage: tclsh scripts/results.tcl RUN_SPEC_FOLDER"
+    fail "usage: tclsh scripts/results.tcl \[--rst\] RUN_SPEC_FOLDER"
 }
 set runs [lindex $argv 0]
 set csv [file join $runs values.csv]
@@ -103,10 +116,31 @@ foreach line [lrange [split [read $channel] \n] 1 end] {
 close $channel
 
 set rows [concat [read_rows [file join $root signoff helka.limits.toml]] [read_rows [file join $root signoff helka.toml]]]
-puts "| Row | Limit | [join $corners { | }] |"
-puts "|---|---|[string repeat ---| [llength $corners]]"
+proc print_line {cells} {
+    global rst
+    if {!$rst} {
+        puts "| [join $cells { | }] |"
+        return
+    }
+    set first 1
+    foreach cell $cells {
+        puts [expr {$first ? "   * - $cell" : "     - $cell"}]
+        set first 0
+    }
+}
+
+if {$rst} {
+    puts ".. list-table::\n   :header-rows: 1\n   :widths: 22 20 12 12 12 12 14\n"
+}
+print_line [concat Row Limit $corners From]
+if {!$rst} {
+    puts "|---|---|[string repeat ---| [expr {[llength $corners] + 1}]]"
+}
 foreach row $rows {
     lassign [split [dict get $row figure] .] bench name
+    if {![dict exists $sources $bench]} {
+        fail "no source given for bench $bench"
+    }
     set row_corners $corners
     if {[dict exists $row corners]} {
         set row_corners [regexp -all -inline {\w+} [dict get $row corners]]
@@ -145,5 +179,5 @@ foreach row $rows {
             lappend cells "[number [lindex $values 0]] to [number [lindex $values end]]"
         }
     }
-    puts "| [dict get $row name] | [limit_text $row] | [join $cells { | }] |"
+    print_line [concat [list [dict get $row name] [limit_text $row]] $cells [list [dict get $sources $bench]]]
 }

@@ -201,13 +201,6 @@ check "simulated periods replace fitted ones" {[trim::with_simulated $table {3 1
 check_error "simulated codes without periods" {trim::with_simulated $table {1 3} {1.5}} "*simulated codes*"
 check_error "a simulated code outside the table" {trim::with_simulated $table {4} {9.0}} "*no code 4*"
 
-# temperature drift: the larger change of the two points, either sign and either order
-source [file join $root benches tempco.tcl]
-check "drift picks the larger, cold first" {[near [tempco::drift_pct 2e-6 {1.98e-6 2.05e-6}] 2.5 1e-9]}
-check "drift picks the larger, hot first" {[near [tempco::drift_pct 2e-6 {2.05e-6 1.98e-6}] 2.5 1e-9]}
-check "a shorter period counts as drift" {[near [tempco::drift_pct 2e-6 {1.9e-6 2.01e-6}] 5.0 1e-9]}
-check_error "drift with no points" {tempco::drift_pct 2e-6 {}} "*no temperature*"
-
 # code lines: plain DC from rest, a 10 ns ramp in a held transient, flat PWL after a ramp
 rename oscsim::command oscsim::command_of_ngspice
 proc oscsim::command {line {paused 0}} {

@@ -79,3 +79,39 @@ check "first-order term" {[near $first 1e-4 1e-12]}
 check "second-order term" {[near $second 2e-7 1e-14]}
 lassign [model::quadratic 98 [expr {98 * 1e-4 + 9604 * 2e-7}] -67 [expr {-67 * 1e-4 + 4489 * 2e-7}]] first second
 check "first-order term, points swapped" {[near $first 1e-4 1e-12]}
+
+# the model's parameter file: a good set loads, and each kind of damage stops the run
+proc model_load_case {name text pattern} {
+    global root
+    set folder [file join $root build tests model_load]
+    file mkdir $folder
+    set image [file join $folder channel_tb.vvp]
+    exec iverilog -g2012 -Wno-timescale -s channel_tb -o $image \
+        [file join $root model channel_tb.sv] [file join $root model helka_model.sv] [file join $root rtl helka_cal.sv]
+    set params [file join $folder $name.params]
+    set channel [open $params w]
+    puts -nonewline $channel $text
+    close $channel
+    set stopped [catch {exec vvp -n $image +params=$params} output]
+    check "model file, $name" {[string match $pattern $output] && $stopped == ($pattern ne "*trim_code = *")}
+}
+
+set channel [open [file join $root tests cases model tt.params]]
+set good [read $channel]
+close $channel
+model_load_case good $good "*trim_code = *"
+model_load_case repeated_parameter [string map {"temp_1_per_k " "vdd_1_per_v "} $good] "*vdd_1_per_v given twice*"
+model_load_case repeated_code [regsub -line {^r3_ohm 40 } $good "r3_ohm 41 "] "*code 41 given twice*"
+model_load_case missing_code [regsub -line {^r3_ohm 40 .*$} $good ""] "*no R3 at code 40*"
+model_load_case unknown_name [string map {"fv_tau_s " "fv_tau_sec "} $good] "*bad line: fv_tau_sec*"
+model_load_case missing_parameter [regsub -line {^cpar_f .*$} $good ""] "*lacks parameter 4 of 14*"
+model_load_case garbled_value [regsub -line {^k_line .*$} $good "k_line three"] "*bad line: k_line three*"
+model_load_case negative_resistor [regsub -line {^r3_ohm 7 .*$} $good "r3_ohm 7 -5"] "*R3 of -5 ohm at code 7*"
+set stopped [catch {exec vvp -n [file join $root build tests model_load channel_tb.vvp] +params=/nonexistent/helka.params} output]
+check "model file missing" {$stopped && [string match "*cannot open*" $output]}
+
+# drift of the transistors' reference: the largest change either way
+check "drift picks the larger, cold first" {[near [model::period_drift_pct 2e-6 {1.98e-6 2.05e-6}] 2.5 1e-9]}
+check "drift picks the larger, hot first" {[near [model::period_drift_pct 2e-6 {2.05e-6 1.98e-6}] 2.5 1e-9]}
+check "a shorter period counts as drift" {[near [model::period_drift_pct 2e-6 {1.9e-6 2.01e-6}] 5.0 1e-9]}
+check_error "drift with no points" {model::period_drift_pct 2e-6 {}} "*no temperature*"

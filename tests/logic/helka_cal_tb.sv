@@ -546,7 +546,7 @@ module helka_cal_tb;
                         (err_rise_ns - last_edge_ns) / 1000.0));
         check(done === 1'b1 && sel === 1'b1 && trim === 6'(code), "shorted from power-up: done, sel or code moved");
 
-        // open, with the corner's parameters: the expectation comes from the model's period at 0 pF
+        // open, with the corner's parameters: err by the watchdog or by the short period
         restore();
         sensor_f = 0.0;
         calibrate("open sensor", 1000.0, 1'b0, 1'b0, code, flag);
@@ -561,9 +561,10 @@ module helka_cal_tb;
             wait_err(1'b1, reference_ns(code) + 5.0 * open_ns + 1000.0, found);
             check(found, $sformatf("open sensor: no err at %0.3f us a period", open_ns / 1000.0));
         end else begin
+            // an open sensor must always be flagged, so a legal open period is a miss of the design
             $display("%s: open sensor, the model runs at %0.3f us, a legal period", corner, open_ns / 1000.0);
-            wait_rises(8, reference_ns(code) + 8.0 * open_ns + 1000.0, found);
-            check(found && err === 1'b0, $sformatf("open sensor: err at %0.3f us a period", open_ns / 1000.0));
+            wait_err(1'b1, reference_ns(code) + 8.0 * open_ns + 1000.0, found);
+            check(found, $sformatf("open sensor: no err at %0.3f us a period, which the monitor allows", open_ns / 1000.0));
         end
         check(done === 1'b1 && sel === 1'b1 && trim === 6'(code), "open sensor: done, sel or code moved");
 

@@ -21,9 +21,10 @@ VREF 1.30 V ─► R2 return, Z clamp centre, slicer reference, pump packet, CMF
 ```
 
 The leaf cells are xschem schematics in `cells/`, the levels above them hand-written SPICE in
-`spice/`, the calibration logic SystemVerilog in `rtl/`. In `doc/`, the Helka datasheet describes
-the pins and the functions, the Design review keeps the review of the plan, and the Design failures
-note what went wrong on the way.
+`spice/`, the calibration logic SystemVerilog in `rtl/`, and a real-number model of the channel
+SystemVerilog in `model/`. In `doc/`, the Helka datasheet describes the pins, the functions and
+every figure, the Design review keeps the reviews of the plan and of the changes since, and the
+Design failures note what went wrong on the way.
 
 ## Results
 
@@ -85,8 +86,7 @@ clamp_ are the project's own, from the design review.
 | cfoa_edge_fall | ≤ 200 ns | 141.9 | 139.2 | 180.8 | 120.1 | extracted CFOA |
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
-The real-number model, the logic's OpenROAD flow and two of the four planted faults are not built
-yet. Several rows that the schematic met are now open: the flipped Z mirrors that narrowed the
+Several rows that the schematic met are now open: the flipped Z mirrors that narrowed the
 duty spread also lengthened each flip, and the drawn core adds its wiring. The simulation stops at
 the cold corners are mended (see the design failures, "Start-up stop at a switching event"), so the
 start-up, calibration, linearity and trim rows have a figure at every corner. The R3 string is
@@ -177,21 +177,94 @@ area to the body as well. About 41 fF of G4 (the gates of MN4D and MN4Z, 16 by 2
 VSS and moved by only a few fF with every placement we tried, and much of N1, N2 and G3 comes
 from their gates in the same way.
 
+## Model
+
+`model/helka_model.sv` is a real-number model of one channel. With the sensor selected, the
+period at trim code n and sensor capacitance C is
+
+    T = k · (R1 ‖ R3(n)) · (C + Cpar) + 2τ · ln((C + Cpar) / Cref) + t0
+
+and with the reference selected C + Cpar is Cref and the log term is 0. The first term is the
+charging of CX, a line in R1 ‖ R3 through t0, and the second is the flip, which regenerates with τ
+from a CX slope that falls with the capacitance. The generator rests where (R1 ‖ R3) times the
+capacitance is below τ, and with the sensor shorted. Temperature and supply scale the period by
+quadratic terms about the fit point. Each flip drops a packet of G / (2 RB CB) into the converter's
+output, which leaks with RB CB between flips, so the settled output is G·f with G = 4·CA·VREF·RB.
+
+The model bench (`benches/model.tcl`) takes every parameter from block runs at the corner under
+test:
+
+| Parameters | Runs |
+|---|---|
+| R3(n), 64 codes | DC sweep of a second `r3trim` with the code lines, as in the trim bench |
+| k·Cref, R1, t0 | the reference at codes 0, 16, 32 and 63, a line in R1 ‖ R3 held to 0.15 % |
+| Cref, Cpar, τ | the sensor at 5, 10 and 50 pF, at the code that the model calibrates to on its line |
+| G, RB·CB | the converter at 940 kHz from 0.3 V, three window means 40 µs apart |
+| temperature terms (tt only) | the reference at the calibrated code at -40 and 125 C |
+| supply terms (tt only) | the reference at the calibrated code at 3.0 and 3.6 V |
+
+At the other corners the temperature and supply terms are 0, not fitted, and the parameter file
+says so. The bench then runs the model with `helka_cal` in Icarus (`model/channel_tb.sv`): the
+logic calibrates on the model's reference and hands over to a 20 pF sensor. A transistor run at
+20 pF at that code, which is not one of the fitted runs, gives `model_p20`. The bench also prints
+the model's linearity on the specification's four capacitances beside the transistors' own, its
+linearity in 0.5 pF steps (`lin_fine_pct`, the stretch row `model_lin_fine`), its trim table, full
+scale and ripple, and at tt its drift over -40 to 125 C after the calibration at 27 C (`temp_drift`)
+and the transistors' drift at the same code (`review_clamp_tempco`).
+
+Away from the calibrated code the sensor's periods follow the reference line's scaling, which runs
+at ss_cold showed to be up to about 2 % off at 50 pF and 18 codes away (see the design failures,
+"Sensor periods away from the calibrated code"), so the model's figures over every code
+(`lin_fine_all_pct`) are rough. `make model-params` copies the four parameter sets of the last
+sign-off run to `tests/cases/model/`, where the logic's testbench reads them.
+
+## Calibration logic
+
+`helka_cal` searches the trim as the overview above says, and after the handover it watches the
+sensor: err rises when no SQ edge comes for 64 µs or a period is shorter than 54 clocks (0.84 µs),
+and falls with the next good period. A calibration error (the verify count outside 537 to 552, or
+no edge during the search) holds until reset. The datasheet gives the rules and their limits.
+
+Its self-checking testbench (`logic_tb`) runs the logic around the model at the four corners'
+parameter sets: calibration within 1.5 % of 470 kHz, the handover, sensors of 5, 20 and 50 pF,
+shorted and open sensors, a fast generator with an open sensor, the 53 and 54 clock limits, reset
+and pin mode in the middle of a search, process offsets over the whole code range, late starts,
+out-of-range references and the error window's ends. The Icarus reset test (`logic_reset`) fails on
+any unknown output, and a project test checks that Yosys finds no latch and that the testbench
+reaches every state.
+
+`make flow` takes the logic through the stock OpenROAD flow for sg13g2_stdcell
+(`scripts/flow.tcl` with `flow/config.mk` and `flow/helka_cal.sdc`), with slow and fast corners and
+a 5 % derate, to the routed design in `build/flow`. It then times the final design in OpenROAD
+with both corners' Liberty and the extracted parasitics, checks the routing, and prints
+`route_violations`, `setup_slack_ns`, `hold_slack_ns` and `derate_pct`, which it measures by timing
+the worst register path with the derates and again without them. The `logic_flow` bench runs the
+same script. The routing tracks are our own (`flow/make_tracks.tcl`), because the platform's miss
+the cells' pins and routing took more than twice as long on them.
+
 ## Running it
 
 The main job, the whole circuit calibrating its reference at the typical corner (about 17 minutes):
 
     make sim BENCH=cal CORNER=tt
 
+The model of the channel, fitted to block runs at the typical corner and compared with the
+transistors at 20 pF (about 10 minutes), and the logic's OpenROAD flow (about 2.5 minutes):
+
+    make sim BENCH=model CORNER=tt
+    make flow
+
 The tests, which build everything (netlists, the logic's Verilator model and the drawn CFOA core),
 run the project's own short tests and the rule script on the core, and then the whole sign-off on
-every configuration in `signoff/` (about 37 minutes on 8 cores):
+every configuration in `signoff/` (@CHECK_TIME@ on 8 cores):
 
     make check
 
 Sweeps that are too long for CI are make targets of their own. `make crossings` runs each block's
 shortest bench once at the crossings of the specification's ranges (see Crossings below), and
-`make trim-full` simulates every trim code by transient.
+`make trim-full` simulates every trim code by transient. After a sign-off run, `make results` prints
+the results table, `make plots` draws the datasheet's plots (it needs gnuplot, Debian's
+gnuplot-nox), and `make model-params` copies the model's parameter sets to the logic's testbench.
 
 The kit's DRC runs inside `signoff`. Apart from it, `make rules` measures LU.b and the wide-metal
 spacing rules on the drawn CFOA core (`build/layout/cfoa.gds`, top cell `cfoa`) with our own
@@ -209,8 +282,10 @@ that it cannot read or measure. Run on a GDS of your own, it takes the file and 
 | TM2.bR | 5 um beside a TopMetal2 line wider than 5 um over a run above 50 um, inductors left out |
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with
-OSDI, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, tclsh and make, and the IHP
-SG13G2 PDK under `$PDK_ROOT`. `make layout-plot` also needs `$PYTHON_EXE` with the klayout module.
+OSDI, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys with `read_slang` built in,
+OpenROAD, tclsh, timeout and make, the IHP SG13G2 PDK under `$PDK_ROOT`, and OpenROAD-flow-scripts
+with its ihp-sg13g2 platform under `$FLOW_HOME`. `make layout-plot` also needs `$PYTHON_EXE` with the
+klayout module, and `make plots` gnuplot.
 `.ci/run` checks them and installs the Debian packages that are missing. The last line that
 `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. While rows stay on the
 pending list the verdict is SIGNOFF OPEN.
@@ -241,7 +316,9 @@ the first tap of the next share a fine line and the idle buses stay where they a
 | `cells/` | xschem schematics of the leaf cells, and `r3trim_gen.tcl`, which types out `r3trim.sch` |
 | `spice/` | the generator, the converter, the whole macro and the bench's sensor model |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
+| `model/` | the real-number model of the channel and the model bench's testbench |
+| `flow/` | the logic's design configuration, constraints, routing tracks and final measurement for the OpenROAD flow |
 | `benches/` | ngspice decks and Tcl command benches, one for each figure of the specification |
-| `scripts/` | netlisting, measurement, trim search, plots and the layout rule measurement |
+| `scripts/` | netlisting, measurement, trim search, the flow, plots, results, model parameter sets and the layout rule measurement |
 | `signoff/` | the locked limits, the project's configuration and the pending list |
 | `tests/` | short tests of the measurement scripts and the logic's testbenches, with their small inputs in `tests/cases/` |
