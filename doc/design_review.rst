@@ -345,8 +345,9 @@ the model bench's runs, and ran no ngspice bench.
        940 kHz, the tempco bench's temperatures).
      - risks the 30-minute CI aim
      - Benches share no results, so the runs stay. The tempco bench went out, and
-       ``review_clamp_tempco`` reads the model bench's transistor runs at -40 and 125 C. The planted
-       model fault aims at a row held at tt, so it reruns the model bench once.
+       ``review_clamp_tempco`` reads the model bench's transistor runs at -40 and 125 C. The
+       model's full scale has a short bench of its own (``model_fv``), so its planted fault reruns
+       half a minute a corner instead of the whole model bench, which took 819 s of a CI run.
      - CI's run time, in the project overview.
    * - F4
      - With the monitor the logic's clock never stops. The flow's vectorless estimate gives 295 uW

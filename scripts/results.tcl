@@ -10,7 +10,7 @@ set corners {tt ss_cold ss_hot ff_cold}
 
 # what each bench simulates; every bench that holds the CFOA takes its extracted core
 set sources [dict create \
-    model "model" logic_tb "RTL" logic_reset "RTL" logic_flow "routed netlist" \
+    model "model" model_fv "model" logic_tb "RTL" logic_reset "RTL" logic_flow "routed netlist" \
     fv "schematic" loop "schematic" \
     window "extracted CFOA" clamp "extracted CFOA" cal "extracted CFOA" duty "extracted CFOA" \
     lin "extracted CFOA" vsup "extracted CFOA" trim "extracted CFOA" start "extracted CFOA"]

@@ -204,7 +204,9 @@ test:
 | supply terms (tt only) | the reference at the calibrated code at 3.0 and 3.6 V |
 
 At the other corners the temperature and supply terms are 0, not fitted, and the parameter file
-says so. The bench then runs the model with `helka_cal` in Icarus (`model/channel_tb.sv`): the
+says so. A second, short bench (`benches/model_fv.tcl`) fits the converter's part alone and prints
+the model's full scale G·f at 940 kHz for the row `model_full_scale`, so that the planted fault of
+that part (CA sized for half the packet) reruns a bench of half a minute instead of the whole model. The bench then runs the model with `helka_cal` in Icarus (`model/channel_tb.sv`): the
 logic calibrates on the model's reference and hands over to a 20 pF sensor. A transistor run at
 20 pF at that code, which is not one of the fitted runs, gives `model_p20`. The bench also prints
 the model's linearity on the specification's four capacitances beside the transistors' own, its
