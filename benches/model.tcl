@@ -204,7 +204,7 @@ proc model::period_drift_pct {nominal periods} {
     return $worst
 }
 
-# Value and slope terms of a quadratic in d through (0, 0) and two points, as {first second}
+# First- and second-order terms of a quadratic in d through (0, 0) and two points, as {first second}
 proc model::quadratic {d1 y1 d2 y2} {
     set second [expr {($y1 / $d1 - $y2 / $d2) / ($d1 - $d2)}]
     set first [expr {$y1 / $d1 - $second * $d1}]

@@ -16,7 +16,7 @@ Every figure here is marked with where it comes from:
 - RTL or routed netlist: the calibration logic.
 
 Unless a line names another run, the figures and plots come from the sign-off run of commit
-@COMMIT@ (``signoff run signoff/helka.toml``, whole, by ``.ci/run`` in a clean clone), and the
+3922af3 (``signoff run signoff/helka.toml``, whole, by ``.ci/run`` in a clean clone), and the
 plots were drawn from it by ``make plots``.
 
 Pins
@@ -127,8 +127,8 @@ Operation
 After reset the logic lets three SQ periods pass, then counts the clock over four periods for each
 trial code of a successive-approximation search that starts at 100000. 545 counts are 470 kHz. It
 keeps the nearer of the last code and its neighbour, counts once more on the reference, selects the
-sensor and raises done. In the model bench's runs done rises @CAL_US@ us after the first SQ edge at
-tt (model and RTL), and the whole circuit in the cal bench calibrates at codes @CODES@ at tt, ss_cold,
+sensor and raises done. In the model bench's runs done rises 92.4 us after the reset is released at
+tt (model and RTL), and the whole circuit in the cal bench calibrates at codes 32, 14, 14 and 55 at tt, ss_cold,
 ss_hot and ff_cold (extracted).
 
 The verify count must lie within 537 to 552, the counts of 470 kHz within 1.5 %. Because a count of
@@ -175,14 +175,14 @@ The generator's period at trim code n is
     T = 2 C (R1 || R3(n)) ln((2 R2 - R1) / R1) + t_flip
 
 with R1 = R3 = 100 kohm and R2 = 470 kohm at the mid code, where t_flip is the time that the CFOA
-takes to flip, twice a period. The flip makes the period line's intercept, @INTERCEPT_TT@ ns at tt
-and @INTERCEPT_RANGE@ ns over the corners (extracted), so at 5 pF the generator runs near 740 kHz and
+takes to flip, twice a period. The flip makes the period line's intercept, 615.7 ns at tt
+and 571.9 to 626.9 ns over the corners (extracted), so at 5 pF the generator runs near 740 kHz and
 at 50 pF near 120 kHz instead of the 940 and 94 kHz of the formula alone. The intercept moves with
 the corner, and the one calibration on the 10 pF reference does not remove that part.
 
 .. image:: plots/period.png
 
-At tt the calibrated generator gives @PERIODS_TT@ ns at 5, 10, 20 and 50 pF (extracted).
+At tt the calibrated generator gives 1356.9, 2175.0, 3752.5 and 8350.5 ns at 5, 10, 20 and 50 pF (extracted).
 
 Trim
 ----
@@ -205,19 +205,19 @@ converter's figures come from the fv bench, which drives it with a real-edge squ
 Drift over temperature
 ----------------------
 
-After one calibration at 27 C the reference frequency moves by at most @DRIFT@ % over -40 to
+After one calibration at 27 C the reference frequency moves by at most 1.55 % over -40 to
 125 C (model, tt). The model's temperature terms come from transistor runs of the reference at the
-calibrated code at -40 and 125 C, which move the period by @REF_DRIFT@ % (extracted).
+calibrated code at -40 and 125 C, which move the period by 1.57 % (extracted).
 
 .. image:: plots/drift.png
 
 Supply current
 --------------
 
-The macro draws @IDD@ uA from VDD and VDDL together at 3.3 V, tt, in the sensor phase after the
+The macro draws 213.3 uA from VDD and VDDL together at 3.3 V, tt, in the sensor phase after the
 calibration (extracted, 20 pF sensor). The logic runs in d_cosim there and draws nothing in the
 simulation. Its own share comes from the flow's vectorless power estimate of the routed logic,
-@POWER_SLOW@ uW at the slow corner and @POWER_FAST@ uW at the fast one (routed netlist), because its
+295 uW at the slow corner and 460 uW at the fast one (routed netlist), because its
 clock runs on after the calibration for the sensor monitor.
 
 Results
@@ -225,10 +225,335 @@ Results
 
 A range gives the least and greatest mismatch samples, or for duty_5pf the mean minus and plus
 three sigma of 20 samples. "no value" means the run gave no figure, and the reason is on the
-pending list (``signoff/pending``). Rows whose names start with review_, cfoa_, clamp_ and model_
+pending list (``signoff/pending``). Rows whose names start with ``review_``, ``cfoa_``, ``clamp_`` and ``model_``
 are the project's own.
 
-@RESULTS@
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 12 12 12 12 14
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - From
+   * - main_tt
+     - ≥ 462.95, ≤ 477.05 kHz
+     - 470.3
+     - 
+     - 
+     - 
+     - extracted CFOA
+   * - ref_freq
+     - ≥ 462.95, ≤ 477.05 kHz
+     - 470.3
+     - 468.6
+     - 469.6
+     - 471.6
+     - extracted CFOA
+   * - period_lin
+     - ≤ 0.5 %
+     - 0.4483
+     - 0.4812
+     - 0.9121
+     - 0.3622
+     - extracted CFOA
+   * - period_intercept
+     - reported ns
+     - 615.7
+     - 571.9
+     - 624.1
+     - 626.9
+     - extracted CFOA
+   * - fv_lin
+     - ≤ 1.0 % FS
+     - 0.02057
+     - 0.05973
+     - 0.07791
+     - 0.004097
+     - schematic
+   * - fv_full_scale
+     - ≥ 0.8 V
+     - 1.096
+     - 1.314
+     - 1.353
+     - 0.8796
+     - schematic
+   * - duty_5pf
+     - ≥ 48, ≤ 52 %
+     - 48.45 to 51.81
+     - 48.22 to 51.3
+     - 48.11 to 51.79
+     - 49.14 to 52.52
+     - extracted CFOA
+   * - vdd_shift
+     - ≤ 0.5 %
+     - 0.3865
+     - 
+     - 
+     - 
+     - extracted CFOA
+   * - supply_current
+     - ≤ 560 uA
+     - 213.3
+     - 
+     - 
+     - 
+     - extracted CFOA
+   * - temp_drift
+     - ≤ 3 (stretch) %
+     - 1.548
+     - 
+     - 
+     - 
+     - model
+   * - ripple_50pf
+     - ≤ 12 (stretch) mV
+     - 9.012
+     - 8.957
+     - 8.919
+     - 9.12
+     - schematic
+   * - trim_step
+     - ≤ 1.2 %
+     - 1.037
+     - 0.9809
+     - 1.047
+     - 1.073
+     - extracted CFOA
+   * - trim_monotonic
+     - ≥ 0 %
+     - 0.7848
+     - 0.7346
+     - 0.8102
+     - 0.7634
+     - extracted CFOA
+   * - trim_down
+     - ≥ 25 %
+     - 27.3
+     - 25.63
+     - 27.41
+     - 27.47
+     - extracted CFOA
+   * - trim_up
+     - ≥ 25 %
+     - 28.87
+     - 27.21
+     - 29.56
+     - 28.94
+     - extracted CFOA
+   * - trim_step_mismatch
+     - ≤ 1.2 %
+     - 1.018 to 1.074
+     - 
+     - 
+     - 
+     - extracted CFOA
+   * - trim_monotonic_mismatch
+     - ≥ 0 %
+     - 0.7665 to 0.7965
+     - 
+     - 
+     - 
+     - extracted CFOA
+   * - ota_pm_diff
+     - ≥ 60 deg
+     - 85.72
+     - 84.7
+     - 86.33
+     - 85.24
+     - schematic
+   * - ota_pm_cm
+     - ≥ 45 deg
+     - 71.23
+     - 73.21
+     - 71.9
+     - 70.11
+     - schematic
+   * - start_osc
+     - ≤ 20 us
+     - 3.341
+     - 3.824
+     - 3.016
+     - 3.006
+     - extracted CFOA
+   * - start_cm
+     - ≤ 50 mV
+     - 1.4
+     - 0.945
+     - 1.093
+     - 2.07
+     - extracted CFOA
+   * - model_p20
+     - ≤ 1.0 %
+     - 0.1249
+     - 0.1377
+     - 0.6264
+     - 0.0004763
+     - model
+   * - logic_bench_failures
+     - ≤ 0
+     - 0
+     - 
+     - 
+     - 
+     - RTL
+   * - logic_bench_checks
+     - ≥ 1
+     - 2289
+     - 
+     - 
+     - 
+     - RTL
+   * - logic_reset
+     - ≤ 0
+     - 0
+     - 
+     - 
+     - 
+     - RTL
+   * - logic_route
+     - ≤ 0
+     - 0
+     - 
+     - 
+     - 
+     - routed netlist
+   * - logic_setup
+     - ≥ 0 ns
+     - 6.329
+     - 
+     - 
+     - 
+     - routed netlist
+   * - logic_hold
+     - ≥ 0 ns
+     - 0.1152
+     - 
+     - 
+     - 
+     - routed netlist
+   * - logic_derate
+     - ≥ 5 %
+     - 5
+     - 
+     - 
+     - 
+     - routed netlist
+   * - model_full_scale
+     - ≥ 0.8 V
+     - 1.097
+     - 1.314
+     - 1.352
+     - 0.8796
+     - model
+   * - model_lin_fine
+     - ≤ 0.5 (stretch) %
+     - 0.6472
+     - 0.7047
+     - 1.652
+     - 0.5703
+     - model
+   * - review_late_start
+     - ≤ 0
+     - 0
+     - 
+     - 
+     - 
+     - RTL
+   * - review_error_flag
+     - ≤ 0
+     - 0
+     - 
+     - 
+     - 
+     - RTL
+   * - review_clamp_tempco
+     - ≤ 3 %
+     - 1.573
+     - 
+     - 
+     - 
+     - model
+   * - cfoa_window_low
+     - ≥ 0 mV
+     - 179.8
+     - 21.82
+     - 232.8
+     - 184
+     - extracted CFOA
+   * - cfoa_window_high
+     - ≥ 0 mV
+     - 384.9
+     - 21.5
+     - 102.9
+     - 690.1
+     - extracted CFOA
+   * - cfoa_vz_high
+     - ≥ 0.35, ≤ 0.40 V
+     - 0.3503
+     - 0.3763
+     - 0.3775
+     - 0.3294
+     - extracted CFOA
+   * - cfoa_vz_low
+     - ≥ 0.35, ≤ 0.40 V
+     - 0.3535
+     - 0.3805
+     - 0.384
+     - 0.3292
+     - extracted CFOA
+   * - cfoa_vz_match
+     - ≥ -2, ≤ 2 %
+     - -0.9136
+     - -1.088
+     - -1.699
+     - 0.07039
+     - extracted CFOA
+   * - clamp_pm_high_hold
+     - ≥ 45 deg
+     - 74.8
+     - 75.47
+     - 76.72
+     - 73.32
+     - extracted CFOA
+   * - clamp_pm_high_peak
+     - ≥ 45 deg
+     - 89.82
+     - 89.64
+     - 90.73
+     - 88.91
+     - extracted CFOA
+   * - clamp_pm_low_hold
+     - ≥ 45 deg
+     - 74.41
+     - 71.85
+     - 79.09
+     - 69.79
+     - extracted CFOA
+   * - clamp_pm_low_peak
+     - ≥ 45 deg
+     - 87.18
+     - 86.04
+     - 90.89
+     - 83.67
+     - extracted CFOA
+   * - cfoa_edge_rise
+     - ≤ 200 ns
+     - 149.1
+     - 141.5
+     - 192.7
+     - 124.9
+     - extracted CFOA
+   * - cfoa_edge_fall
+     - ≤ 200 ns
+     - 141.9
+     - 139.2
+     - 180.8
+     - 120.1
+     - extracted CFOA
 
 The model
 ---------
@@ -245,7 +570,58 @@ tau. Temperature and supply scale the period by quadratic terms about the fit po
 adds a packet of G / (2 RB CB) at each flip, which leaks with RB CB, so that the settled output is
 G f. The model's parameters at each corner, fitted by its bench in the run named above:
 
-@MODEL_PARAMETERS@
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - R1 (kohm)
+     - 143.3
+     - 152.5
+     - 172.6
+     - 129.2
+   * - k
+     - 3.318
+     - 3.462
+     - 3.229
+     - 3.199
+   * - Cref (pF)
+     - 10.47
+     - 10.84
+     - 11.14
+     - 9.94
+   * - Cpar (pF)
+     - 0.759
+     - 0.136
+     - 0.462
+     - 1.216
+   * - tau (ns)
+     - 53.6
+     - 49.5
+     - 117.1
+     - 55.5
+   * - t0 (ns)
+     - 555.8
+     - 615.3
+     - 717.1
+     - 468.9
+   * - G (mV/kHz)
+     - 1.167
+     - 1.397
+     - 1.439
+     - 0.936
+   * - RB CB (us)
+     - 60.17
+     - 71.94
+     - 74.16
+     - 48.24
+
+At tt the temperature terms are 8.73e-5 /K and 7.47e-7 /K2 about 27 C, and the supply terms
+-1.163e-2 /V and 4.29e-3 /V2 about 3.3 V.
 
 At ss_cold, ss_hot and ff_cold the temperature and supply terms are 0, not fitted. The sensor's part
 is fitted at the calibrated code, and at other codes it follows the reference line's scaling, which
@@ -262,8 +638,8 @@ dummies at the row ends. ``signoff run signoff/cfoa.toml`` passes its DRC, LVS a
 .. image:: plots/cfoa_layout.png
 
 The calibration logic goes through the stock OpenROAD flow for sg13g2_stdcell with slow and fast
-corners and a 5 % derate: @FLOW_CELLS@ cells on a die of @FLOW_DIE@ um, @FLOW_SETUP@ ns of setup
-slack and @FLOW_HOLD@ ns of hold slack, with no routing violation (routed netlist).
+corners and a 5 % derate: 704 cells on a die of 197.2 by 197.2 um, 6.33 ns of setup
+slack and 0.115 ns of hold slack, with no routing violation (routed netlist).
 
 Known limits of this version
 ----------------------------

@@ -426,6 +426,18 @@ CI over its 30 minutes
   at ss_hot from 0.916 to 0.924 %. A 9 or 12 ns maximum step in the duty bench changed its run
   time by under 10 %, because the steps are set by the flips and not by the limit.
 
+  With the model and the logic's flow the CI run of commit cb4bbc4 took 57 minutes. The model bench
+  took 7 to 12 minutes a corner, and signoff starts runs in the order of the locked rows, so its
+  runs for model_p20 at ss_cold, ss_hot and ff_cold started 31 to 33 minutes in and ended last, at
+  40 to 43. The planted model fault then reran the whole model bench at tt after the sign-off, 819 s
+  more. The model's converter part now has a bench of its own (model_fv, half a minute a corner)
+  that holds model_full_scale, and the fault reruns that. The tempco bench went out, since the model
+  bench makes the same runs at tt. The CI run of commit 3922af3 then took 45 minutes 45 seconds (the
+  fault stage 94 s), still over the 30 minutes. Cuts to the model bench's own runs were considered
+  and not tried: three reference codes would leave the line nothing to be checked on, sensor runs
+  carried in one transient with the capacitor altered have not been shown to settle, and a longer
+  time step would move the periods that the model is compared on.
+
 Converter
 ---------
 

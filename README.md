@@ -29,17 +29,16 @@ Design failures note what went wrong on the way.
 ## Results
 
 The figures below are those of one run of `signoff run signoff/helka.toml`, whole, by `.ci/run` on
-commit 124dc23 in a clean clone with an empty HOME, tabulated by `make results` (`scripts/results.tcl`
-on that run's folder). The commits after it change documents and the wording of the pending list
-only. In that run every bench that holds the CFOA simulates the core extracted from its drawn
-layout (capacitance only), and the other blocks are their schematics with estimated wire loads. The
-Netlist column says which: "extracted CFOA" for a bench that holds the CFOA core, "schematic" for
-the converter benches, which do not. A range is the least and greatest of the mismatch samples,
-and for duty_5pf the mean minus and plus three sigma of 20 samples. "no value" means the run gave
-no figure, and the reason is on the pending list. Rows whose names start with review_, cfoa_ and
-clamp_ are the project's own, from the design review.
+commit 3922af3 in a clean clone with an empty HOME, tabulated by `make results` (`scripts/results.tcl`
+on that run's folder). In that run every bench that holds the CFOA simulates the core extracted from
+its drawn layout (capacitance only), and the other blocks are their schematics with estimated wire
+loads. The From column says which: "extracted CFOA" for a bench that holds the CFOA core,
+"schematic" for the converter benches, which do not, "model" for the real-number model fitted at
+that corner, and "RTL" or "routed netlist" for the calibration logic. A range is the least and
+greatest of the mismatch samples, and for duty_5pf the mean minus and plus three sigma of 20
+samples. Rows whose names start with review_, cfoa_, clamp_ and model_ are the project's own.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
 | main_tt | ≥ 462.95, ≤ 477.05 kHz | 470.3 |  |  |  | extracted CFOA |
 | ref_freq | ≥ 462.95, ≤ 477.05 kHz | 470.3 | 468.6 | 469.6 | 471.6 | extracted CFOA |
@@ -50,7 +49,7 @@ clamp_ are the project's own, from the design review.
 | duty_5pf | ≥ 48, ≤ 52 % | 48.45 to 51.81 | 48.22 to 51.3 | 48.11 to 51.79 | 49.14 to 52.52 | extracted CFOA |
 | vdd_shift | ≤ 0.5 % | 0.3865 |  |  |  | extracted CFOA |
 | supply_current | ≤ 560 uA | 213.3 |  |  |  | extracted CFOA |
-| temp_drift | ≤ 3 (stretch) % | no value |  |  |  | not built |
+| temp_drift | ≤ 3 (stretch) % | 1.548 |  |  |  | model |
 | ripple_50pf | ≤ 12 (stretch) mV | 9.012 | 8.957 | 8.919 | 9.12 | schematic |
 | trim_step | ≤ 1.2 % | 1.037 | 0.9809 | 1.047 | 1.073 | extracted CFOA |
 | trim_monotonic | ≥ 0 % | 0.7848 | 0.7346 | 0.8102 | 0.7634 | extracted CFOA |
@@ -62,17 +61,19 @@ clamp_ are the project's own, from the design review.
 | ota_pm_cm | ≥ 45 deg | 71.23 | 73.21 | 71.9 | 70.11 | schematic |
 | start_osc | ≤ 20 us | 3.341 | 3.824 | 3.016 | 3.006 | extracted CFOA |
 | start_cm | ≤ 50 mV | 1.4 | 0.945 | 1.093 | 2.07 | extracted CFOA |
-| model_p20 | ≤ 1.0 % | no value | no value | no value | no value | not built |
+| model_p20 | ≤ 1.0 % | 0.1249 | 0.1377 | 0.6264 | 0.0004763 | model |
 | logic_bench_failures | ≤ 0 | 0 |  |  |  | RTL |
-| logic_bench_checks | ≥ 1 | 1521 |  |  |  | RTL |
+| logic_bench_checks | ≥ 1 | 2289 |  |  |  | RTL |
 | logic_reset | ≤ 0 | 0 |  |  |  | RTL |
-| logic_route | ≤ 0 | no value |  |  |  | not built |
-| logic_setup | ≥ 0 ns | no value |  |  |  | not built |
-| logic_hold | ≥ 0 ns | no value |  |  |  | not built |
-| logic_derate | ≥ 5 % | no value |  |  |  | not built |
+| logic_route | ≤ 0 | 0 |  |  |  | routed netlist |
+| logic_setup | ≥ 0 ns | 6.329 |  |  |  | routed netlist |
+| logic_hold | ≥ 0 ns | 0.1152 |  |  |  | routed netlist |
+| logic_derate | ≥ 5 % | 5 |  |  |  | routed netlist |
+| model_full_scale | ≥ 0.8 V | 1.097 | 1.314 | 1.352 | 0.8796 | model |
+| model_lin_fine | ≤ 0.5 (stretch) % | 0.6472 | 0.7047 | 1.652 | 0.5703 | model |
 | review_late_start | ≤ 0 | 0 |  |  |  | RTL |
 | review_error_flag | ≤ 0 | 0 |  |  |  | RTL |
-| review_clamp_tempco | ≤ 3 % | 1.568 |  |  |  | extracted CFOA |
+| review_clamp_tempco | ≤ 3 % | 1.573 |  |  |  | model |
 | cfoa_window_low | ≥ 0 mV | 179.8 | 21.82 | 232.8 | 184 | extracted CFOA |
 | cfoa_window_high | ≥ 0 mV | 384.9 | 21.5 | 102.9 | 690.1 | extracted CFOA |
 | cfoa_vz_high | ≥ 0.35, ≤ 0.40 V | 0.3503 | 0.3763 | 0.3775 | 0.3294 | extracted CFOA |
@@ -85,23 +86,24 @@ clamp_ are the project's own, from the design review.
 | cfoa_edge_rise | ≤ 200 ns | 149.1 | 141.5 | 192.7 | 124.9 | extracted CFOA |
 | cfoa_edge_fall | ≤ 200 ns | 141.9 | 139.2 | 180.8 | 120.1 | extracted CFOA |
 
-Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
-Several rows that the schematic met are now open: the flipped Z mirrors that narrowed the
-duty spread also lengthened each flip, and the drawn core adds its wiring. The simulation stops at
-the cold corners are mended (see the design failures, "Start-up stop at a switching event"), so the
-start-up, calibration, linearity and trim rows have a figure at every corner. The R3 string is
-graded for the drawn core's longer intercept, and the last two pieces of its head are rhigh, whose
-negative TC takes most of the period's rise out when hot (review_clamp_tempco 1.57 % against
-3.44 % before, see the design failures, "Period drift over temperature"). tt calibrates at code 32,
-ss_cold and ss_hot at code 14 and ff_cold at code 55.
+Rows that are not met are listed with their reasons in `signoff/pending`. period_lin at ss_hot and
+duty_5pf at ff_cold come from the CFOA's slow flip, each after three recorded attempts, and are the
+subject of the next redesign of its flip loop. The VZ rows at ff_cold follow the resistor corner.
+Every part of the specification is built: the model meets model_p20 at every corner (0.0005 to 0.63
+%, least margin at ss_hot, where the flip's tau is 117 ns), the logic closes in the stock OpenROAD
+flow with no violation, and the four planted faults are caught (fault_circuit, fault_model and
+fault_logic in `signoff/helka.toml`, fault_layout in `signoff/cfoa.toml`). The stretch row
+model_lin_fine is missed at every corner. It measures the model's periods in 0.5 pF steps, which
+find more bend than the specification's four capacitances do (0.65 % against 0.41 % at tt, on the
+same model). tt calibrates at code 32, ss_cold and ss_hot at code 14 and ff_cold at code 55, in the
+cal bench and in the model alike.
 
-The run named above, the whole of `.ci/run` with SIGNOFF PASS for the CFOA core and SIGNOFF OPEN
-for Helka, took 29 minutes 6 seconds on 8 cores (217 minutes of processor time), with nothing
-else running. Of the processor time, the four calibration runs take 58 minutes (up to 16.5
-minutes a run), the 84 duty runs 54 minutes, the 9 trim runs 49 minutes and the linearity bench
-22 minutes. The duty, calibration and start-up runs now end where their figures are read,
-and the supply bench measures one period after two from rest (see the design failures, "CI over
-its 30 minutes"). The figures are from the run folders' file times.
+The run named above, the whole of `.ci/run` with SIGNOFF PASS for the CFOA core and SIGNOFF OPEN for
+Helka, took 45 minutes 45 seconds on 8 cores, with nothing else simulating. That is over the 30
+minutes that CI aims at. The model bench adds about 40 processor-minutes (7 to 13 minutes a corner)
+to the 217 of the last run without it, and its runs at ss_cold, ss_hot and ff_cold start only after
+the start-up runs, in the order of the locked rows, so they end last. See the design failures, "CI
+over its 30 minutes".
 
 ## Crossings
 
@@ -258,7 +260,7 @@ transistors at 20 pF (about 10 minutes), and the logic's OpenROAD flow (about 2.
 
 The tests, which build everything (netlists, the logic's Verilator model and the drawn CFOA core),
 run the project's own short tests and the rule script on the core, and then the whole sign-off on
-every configuration in `signoff/` (@CHECK_TIME@ on 8 cores):
+every configuration in `signoff/` (about 45 minutes on 8 cores):
 
     make check
 
