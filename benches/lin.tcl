@@ -31,6 +31,13 @@ proc lin::reference_period {code} {
     return [oscsim::carried_period [list code $code sels 0] $target [expr {$target / 400.0}] 2 1]
 }
 
+# Guessed sensor period for a run's length: the 470 kHz target scaled by the sensor with 1.5 pF of
+# parasitics against the reference's 11.5 pF
+proc lin::expected {picofarads} {
+    variable target
+    return [expr {$target * ($picofarads + 1.5) / 11.5}]
+}
+
 proc lin::ten_first {a b} {
     return [expr {($b == 10) - ($a == 10)}]
 }
@@ -53,7 +60,7 @@ proc lin::main {} {
     # others start from rest at their own step.
     set measured [dict create]
     foreach picofarads [lsort -command lin::ten_first $sensors] {
-        set expected [expr {$target * ($picofarads + 1.5) / 11.5}]
+        set expected [expected $picofarads]
         set settings [list code $code sels 1 csens ${picofarads}p]
         if {$picofarads == 10} {
             set period [oscsim::carried_period $settings $expected [expr {$target / 400.0}] 2 1]

@@ -5,6 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts oscsim.tcl]
 source [file join $root benches trim.tcl]
 source [file join $root benches lin.tcl]
+source [file join $root tests logic icarus.tcl]
 
 namespace eval model {
     variable target [expr {1.0 / 470e3}]
@@ -268,30 +269,12 @@ proc model::converter {} {
 # The model with the logic in Icarus; returns its figures
 proc model::run_model {params drift} {
     global env root
-    foreach tool {iverilog vvp} {
-        if {[auto_execok $tool] eq ""} {
-            error "model: $tool is not installed"
-        }
-    }
-    set image [file join $env(SIGNOFF_DIR) channel_tb.vvp]
-    set sources [lmap source {model/channel_tb.sv model/helka_model.sv rtl/helka_cal.sv} {file join $root $source}]
-    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -s channel_tb -o $image {*}$sources 2>@1} output]} {
-        error "model: iverilog failed:\n$output"
-    }
-    set arguments [list +params=$params]
+    set plusargs [list +params=$params]
     if {$drift} {
-        lappend arguments +drift=[file join $env(SIGNOFF_DIR) drift.txt]
+        lappend plusargs +drift=[file join $env(SIGNOFF_DIR) drift.txt]
     }
-    set log [file join $env(SIGNOFF_DIR) channel_tb.log]
-    if {[catch {exec vvp -n $image {*}$arguments > $log 2>@1} output]} {
-        error "model: the model run stopped: $output (log in $log)"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    if {![regexp {\$finish called} $text]} {
-        error "model: the model run did not reach its end (log in $log)"
-    }
+    set log [lindex [icarus::simulate $root $env(SIGNOFF_DIR) channel_tb \
+        {model/channel_tb.sv model/helka_model.sv rtl/helka_cal.sv} $plusargs] 1]
     set figures [measure::read_figures $log]
     foreach name {trim_code cal_err ref_freq_khz p20_ns sq_20pf_ns lin_err_pct intercept_ns lin_fine_pct
             intercept_fine_ns lin_fine_all_pct step_max_pct step_min_pct down_pct up_pct fs_v vd_50pf_v ripple_mv} {
@@ -357,14 +340,7 @@ proc model::main {} {
     set corner $env(SIGNOFF_CORNER)
 
     # trim table: the tap string's DC resistance at every code
-    set deck [file join $env(SIGNOFF_DIR) probe.sp]
-    trim::probe_deck $deck
-    if {[catch {exec ngspice -b $deck > [file join $env(SIGNOFF_DIR) probe.log] 2>@1} message]} {
-        error "model: the probe run failed: $message"
-    }
-    set r3_values [trim::string_ohms \
-        [lindex [measure::read_columns [file join $env(SIGNOFF_DIR) probe_high.txt]] 1] \
-        [lindex [measure::read_columns [file join $env(SIGNOFF_DIR) probe_low.txt]] 1]]
+    set r3_values [trim::string_table]
 
     # converter gain and pole
     set converter [converter]
@@ -395,8 +371,7 @@ proc model::main {} {
 
     set sensor_runs {}
     foreach picofarads $sensors {
-        set expected [expr {$target * ($picofarads + 1.5) / 11.5}]
-        set period [oscsim::period [list code $code sels 1 csens ${picofarads}p] $expected 2 1]
+        set period [oscsim::period [list code $code sels 1 csens ${picofarads}p] [lin::expected $picofarads] 2 1]
         measure::figure sensor_${picofarads}pf_ns [expr {1e9 * $period}]
         lappend sensor_runs $picofarads $period
     }
@@ -415,8 +390,7 @@ proc model::main {} {
         [concat $sources [list "temperature and supply terms: none, set to 0"]]
 
     # the transistors at 20 pF and the model's code: not a run of the fit
-    set expected [expr {$target * ($checked_pf + 1.5) / 11.5}]
-    set checked [oscsim::period [list code $code sels 1 csens ${checked_pf}p] $expected 2 1]
+    set checked [oscsim::period [list code $code sels 1 csens ${checked_pf}p] [lin::expected $checked_pf] 2 1]
 
     # At tt the reference at the model's code over supply and temperature gives the terms,
     # relative to the corner's own point. The other corners sit at a range end already.

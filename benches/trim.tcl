@@ -69,6 +69,19 @@ proc trim::parallel {a b} {
     return [expr {$a * $b / ($a + $b)}]
 }
 
+# R3 of every code from a probe run in SIGNOFF_DIR
+proc trim::string_table {} {
+    global env
+    set deck [file join $env(SIGNOFF_DIR) probe.sp]
+    probe_deck $deck
+    if {[catch {exec ngspice -b $deck > [file join $env(SIGNOFF_DIR) probe.log] 2>@1} message]} {
+        error "trim: the probe run failed: $message"
+    }
+    set high [lindex [measure::read_columns [file join $env(SIGNOFF_DIR) probe_high.txt]] 1]
+    set low [lindex [measure::read_columns [file join $env(SIGNOFF_DIR) probe_low.txt]] 1]
+    return [string_ohms $high $low]
+}
+
 # Fits period = slope * (R1 || R3) + intercept, with R1 scanned from 50 k to 200 k in 0.2 % steps.
 # Returns R1, slope, intercept and the worst residual in % of the period.
 proc trim::fit {r3_values periods} {
@@ -164,14 +177,7 @@ proc trim::main {} {
             error "trim: $variable is not set"
         }
     }
-    set deck [file join $env(SIGNOFF_DIR) probe.sp]
-    probe_deck $deck
-    if {[catch {exec ngspice -b $deck > [file join $env(SIGNOFF_DIR) probe.log] 2>@1} message]} {
-        error "trim: the probe run failed: $message"
-    }
-    set high [lindex [measure::read_columns [file join $env(SIGNOFF_DIR) probe_high.txt]] 1]
-    set low [lindex [measure::read_columns [file join $env(SIGNOFF_DIR) probe_low.txt]] 1]
-    set r3_values [string_ohms $high $low]
+    set r3_values [string_table]
     measure::figure r3_code0_kohm [expr {[lindex $r3_values 0] / 1e3}]
     measure::figure r3_code32_kohm [expr {[lindex $r3_values 32] / 1e3}]
     measure::figure r3_code63_kohm [expr {[lindex $r3_values 63] / 1e3}]

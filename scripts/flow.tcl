@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Stock OpenROAD flow of the calibration logic in a folder, and the figures of its final design
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval flow {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable design helka_cal
@@ -14,10 +16,6 @@ namespace eval flow {
 
 proc flow::fail {message} {
     return -code error -errorcode FLOW "flow: $message"
-}
-
-proc flow::finite {text} {
-    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
 }
 
 proc flow::read_text {path} {
@@ -42,7 +40,7 @@ proc flow::read_figures {path} {
         if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
             fail "$path line $number is not a figure: $line"
         }
-        if {![finite $value]} {
+        if {![measure::finite $value]} {
             fail "$path line $number: $name is not a number: $value"
         }
         if {[dict exists $figures $name]} {
@@ -108,7 +106,7 @@ proc flow::worst_slack {slacks} {
         fail "no slack to compare"
     }
     foreach slack $slacks {
-        if {![finite $slack]} {
+        if {![measure::finite $slack]} {
             fail "slack is not a number: $slack"
         }
         if {abs($slack) >= 1e6} {
@@ -126,7 +124,7 @@ proc flow::derate_pct {late_ratios early_ratios} {
     }
     set margins {}
     foreach ratio [concat $late_ratios $early_ratios] {
-        if {![finite $ratio] || $ratio <= 0} {
+        if {![measure::finite $ratio] || $ratio <= 0} {
             fail "arrival ratio is not a positive number: $ratio"
         }
     }

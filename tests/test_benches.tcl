@@ -141,6 +141,8 @@ set bent [lreplace $line 1 1 [expr {[lindex $line 1] + 10e-9}]]
 set figures [lin::figures $pf $bent]
 check "bent line error in % of the 50 pF period" {[dict get $figures lin_err_pct] > 0.05 && [dict get $figures lin_err_pct] < 0.1}
 check_error "linearity without 50 pF" {lin::figures {5 10 20} [lrange $line 0 2]} "*no 50 pF*"
+check "guessed period of 10 pF, the reference's" {[near [lin::expected 10] [expr {1.0 / 470e3}] 1e-15]}
+check "guessed period of 50 pF" {[near [lin::expected 50] [expr {51.5 / 11.5 / 470e3}] 1e-15]}
 
 # supply shift: the worst of both points, in either order
 check "shift picks the larger, low first" {[near [vsup::shift_pct 2e-6 {2.002e-6 1.99e-6}] 0.5025 1e-3]}

@@ -85,14 +85,12 @@ proc model_load_case {name text pattern} {
     global root
     set folder [file join $root build tests model_load]
     file mkdir $folder
-    set image [file join $folder channel_tb.vvp]
-    exec iverilog -g2012 -Wno-timescale -s channel_tb -o $image \
-        [file join $root model channel_tb.sv] [file join $root model helka_model.sv] [file join $root rtl helka_cal.sv]
     set params [file join $folder $name.params]
     set channel [open $params w]
     puts -nonewline $channel $text
     close $channel
-    set stopped [catch {exec vvp -n $image +params=$params} output]
+    set stopped [catch {icarus::simulate $root $folder channel_tb \
+        {model/channel_tb.sv model/helka_model.sv rtl/helka_cal.sv} [list +params=$params]} output]
     check "model file, $name" {[string match $pattern $output] && $stopped == ($pattern ne "*trim_code = *")}
 }
 
@@ -107,7 +105,8 @@ model_load_case unknown_name [string map {"fv_tau_s " "fv_tau_sec "} $good] "*ba
 model_load_case missing_parameter [regsub -line {^cpar_f .*$} $good ""] "*lacks parameter 4 of 14*"
 model_load_case garbled_value [regsub -line {^k_line .*$} $good "k_line three"] "*bad line: k_line three*"
 model_load_case negative_resistor [regsub -line {^r3_ohm 7 .*$} $good "r3_ohm 7 -5"] "*R3 of -5 ohm at code 7*"
-set stopped [catch {exec vvp -n [file join $root build tests model_load channel_tb.vvp] +params=/nonexistent/helka.params} output]
+set stopped [catch {icarus::simulate $root [file join $root build tests model_load] channel_tb \
+    {model/channel_tb.sv model/helka_model.sv rtl/helka_cal.sv} {+params=/nonexistent/helka.params}} output]
 check "model file missing" {$stopped && [string match "*cannot open*" $output]}
 
 # drift of the transistors' reference: the largest change either way

@@ -7,13 +7,13 @@ proc icarus::fail {message} {
     exit 1
 }
 
-# Runs the testbench top of sources (paths from the project root) in folder, with plusargs given to
-# vvp, and prints each of figures from its output. Exits non-zero, printing no figure, when anything
-# keeps the run from finishing.
-proc icarus::run {root folder top sources figures {plusargs {}}} {
+# Compiles and runs the testbench top of sources (paths from the project root) in folder, with
+# plusargs given to vvp. Returns vvp's output and the log that keeps it, and raises an error when
+# anything keeps the run from finishing.
+proc icarus::simulate {root folder top sources {plusargs {}}} {
     foreach tool {iverilog vvp} {
         if {[auto_execok $tool] eq ""} {
-            fail "$tool is not installed, so the testbench $top cannot run"
+            error "$tool is not installed, so the testbench $top cannot run"
         }
     }
 
@@ -25,7 +25,7 @@ proc icarus::run {root folder top sources figures {plusargs {}}} {
     }
 
     if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -s $top -o $image {*}$paths 2>@1} output]} {
-        fail "iverilog failed on $top:\n$output"
+        error "iverilog failed on $top:\n$output"
     }
     if {$output ne ""} {
         puts stderr $output
@@ -37,11 +37,21 @@ proc icarus::run {root folder top sources figures {plusargs {}}} {
     puts $channel $output
     close $channel
     if {$status} {
-        fail "vvp stopped on $top (log in $log):\n$output"
+        error "vvp stopped on $top (log in $log):\n$output"
     }
     if {![regexp {\$finish called} $output]} {
-        fail "the testbench $top did not reach its end (log in $log)"
+        error "the testbench $top did not reach its end (log in $log)"
     }
+    return [list $output $log]
+}
+
+# Runs the testbench as simulate does, and prints each of figures from its output. Exits non-zero,
+# printing no figure, when anything keeps the run from finishing.
+proc icarus::run {root folder top sources figures {plusargs {}}} {
+    if {[catch {simulate $root $folder $top $sources $plusargs} result]} {
+        fail $result
+    }
+    lassign $result output log
 
     # figures on stdout, every other line on stderr, so that no message passes for a figure
     set found {}
