@@ -140,6 +140,46 @@ VZ that followed the resistor corners
   3.1 %, because the delay part of the period grows with VZ. The change was taken out again, and
   the VZ rows stay open.
 
+Faster flip loop, three attempts
+  The flip regenerates slowly (design review R15), so we tried to change the loop itself. Each
+  attempt was simulated on the schematic, on the generator fixture at code 32 with the sensor
+  selected, by hand runs from commit c3e3064, and tau is read as the flip bench reads it. Today's
+  core, extracted from its layout, gives on the same fixture tau of 48 to 57 ns at tt and 56 to 67 ns at ss_hot at 5 pF, and
+  73 to 75 ns at ss_hot at 50 pF.
+
+  First, CCU and CCL came off Z, each clamp's gain node got a limit set by a replica stack (MLU and
+  MLL hold DU and DL short of the clamp devices' turn-on in the idle half), the NMOS Z mirror's gate
+  was driven from D4 by a PMOS source follower with 16 uA of its own, and the buffer and the X
+  stage's level shifters ran at twice their current. Tau fell to 33 ns at tt and 41 ns at ss_hot at
+  5 pF, and to 48 and 61 ns at 50 pF. The review of the change (V1) found that Z then rang after
+  every flip with a damping ratio of about 0.05, and at ss_hot it bounced back 270 mV, to about
+  100 mV from VREF.
+
+  Second, CCU and CCL went back. The ringing was gone, tau was 43 to 45 ns at tt, and the periods
+  at 5, 10, 20 and 50 pF at ss_hot lay 0.24 % (of the 50 pF period) from their line, against 0.55 %
+  for today's extracted core. But the X stage's doubled current cost the window at
+  ss_cold (-12.9 and -15.1 mV at the low and high edges), gave sigma(duty) of 0.62 % at tt over 12
+  mismatch samples (review V2), and the nominal duty at ff_cold was 51.5 %.
+
+  Third, the X stage went back to 1 uA and MKC3 and MKZ3 were matched at 16/16 um. The window came
+  back on the schematic (22.3 and 23.4 mV at ss_cold) and the lin bench at ss_hot gave 0.410 %, but
+  the nominal duty at 5 pF read 48.67, 48.07, 49.38 and 49.28 % at tt, ss_cold, ss_hot and ff_cold,
+  the edges of O took 102 to 194 ns, and the drawn core, clean in DRC and LVS, lost the window's
+  low edge at ss_hot (-97.4 mV). The change was taken out and the core stays as drawn.
+
+  The review traced the slow flip to the Z mirrors' gate nodes, not to Z's capacitance. Z carries
+  about 105 fF, 44 fF of it R2's own rppd capacitance, and across a flip the mirrors pass on only
+  54 % of the X-stage current change, a lag of about 29 ns at tt and 46 ns at ss_hot. A follower
+  can drive the NMOS mirror's gate from outside the mirror path, but the gate then cannot fall
+  below the follower's Vsg, so MN4Z keeps sinking 0.3 to 0.7 uA after each rising flip, and the
+  mirror's Vgs range from 0.3 to 7 uA does not fit the room that D4 has at the bottom of the window
+  when hot. On the PMOS side the same follower would be an NMOS, whose body effect at G3 (about
+  1.1 V of Vgs at ss_cold) leaves no room below VDD without an isolated p-well. With one flipped
+  and one buffered mirror the duty cycle is centred by cancellation, not by symmetry, and moves
+  with the corner. Tau at or below 25 ns therefore needs both Z mirrors of one kind, each with a
+  gate drive outside the mirror path and matched drain voltages, which the rows flip_tau_5pf and
+  flip_tau_50pf wait for.
+
 Bias
 ----
 

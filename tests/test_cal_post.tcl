@@ -81,7 +81,8 @@ check "sensor current over two settled periods" {[near [cal_post::sensor_current
 check_error "window outside the data" {cal_post::mean {0 1} {0 1} 0.5 2} "*outside the data*"
 
 # the whole script on files, as signoff runs it
-set folder [file join [file dirname [file tempfile scratch]] helka_cal_post_[pid]]
+close [file tempfile scratch]
+set folder [file join [file dirname $scratch] helka_cal_post_[pid]]
 file delete $scratch
 file mkdir $folder
 set wave [file join $folder cal_wave.txt]

@@ -52,7 +52,8 @@ set falling [lmap v $line {expr {-$v}}]
 check_error "falling output" {fv_post::figures $frequencies $falling $falling $ripples} "*full scale*must rise*"
 
 # main on fv_points.txt in SIGNOFF_DIR, as signoff runs it
-set folder [file join [file dirname [file tempfile scratch]] helka_fv_post_[pid]]
+close [file tempfile scratch]
+set folder [file join [file dirname $scratch] helka_fv_post_[pid]]
 file delete $scratch
 file mkdir $folder
 set points [file join $folder fv_points.txt]
