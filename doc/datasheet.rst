@@ -16,7 +16,7 @@ Every figure here is marked with where it comes from:
 - RTL or routed netlist: the calibration logic.
 
 Unless a line names another run, the figures and plots come from the sign-off run of commit
-3922af3 (``signoff run signoff/helka.toml``, whole, by ``.ci/run`` in a clean clone), and the
+e8d84b9 (``signoff run signoff/helka.toml``, whole, by ``.ci/run`` in a clean clone), and the
 plots were drawn from it by ``make plots``.
 
 Pins
@@ -163,9 +163,14 @@ a load of about 2 to 5 pF is not flagged (the model puts the 54-clock point at 1
 
 A sensor shorted to VSS stops the generator, and err rises 64 us after the last edge while the
 converter's output decays towards zero. With the sensor open, the generator as built runs a few
-periods and then rests at its balanced point with SQ high (design review, R21), so err rises in the
-same way. These two come from the logic's testbench (RTL) and from the design review's runs of the
-generator at tt (extracted). Neither state damages or latches the macro.
+periods and then rests at its balanced point (design review, R21), so err rises in the same way.
+The logic's part comes from its testbench (RTL). The generator's part comes from the
+``sensor_fault`` bench at every corner (extracted): with the pad bare no SQ rise comes in the last
+10 of 20 us, and the generator fixture draws 89.7 to 142.1 uA from VDD; with SENS shorted to VSS
+through 1 ohm no SQ edge comes, and it draws 128.8 to 158.8 uA. Neither state damages or latches
+the macro. The balanced point is stable because the CFOA flips slowly (tau of 40 to 53 ns at
+5 pF) against R1 || R3 times CX's own capacitance (about 40 ns), so a sensor of 1 or 2 pF still
+runs (614 and 778 ns at tt, extracted, in hand runs of the generator).
 
 Period against capacitance
 --------------------------
@@ -175,10 +180,19 @@ The generator's period at trim code n is
     T = 2 C (R1 || R3(n)) ln((2 R2 - R1) / R1) + t_flip
 
 with R1 = R3 = 100 kohm and R2 = 470 kohm at the mid code, where t_flip is the time that the CFOA
-takes to flip, twice a period. The flip makes the period line's intercept, 615.7 ns at tt
+takes to flip, twice a period. The period line's intercept is 615.7 ns at tt
 and 571.9 to 626.9 ns over the corners (extracted), so at 5 pF the generator runs near 740 kHz and
 at 50 pF near 120 kHz instead of the 940 and 94 kHz of the formula alone. The intercept moves with
 the corner, and the one calibration on the 10 pF reference does not remove that part.
+
+The intercept has two parts. CX's own capacitance with the sensor pad bare (R1's and R3's ends,
+the selector, the reference's off side, the pad, its ESD diodes and the wiring) is 0.622 to
+0.675 pF (``cx_load``, schematic), which at 150 to 170 ns/pF gives about 100 to 115 ns. The rest,
+about 450 to 520 ns, is the two flips of each period. At a flip Z leaves its clamped level and
+grows with a time constant tau of 39.9 to 52.8 ns at 5 pF and 65.8 to 110.2 ns at 50 pF
+(``flip``, extracted), and O then crosses VREF 175.3 to 222.3 ns after CX reaches the ideal
+threshold at 5 pF. Because the flip takes longer on the slower ramp of a larger capacitor, the
+period carries a term of about 2 tau ln C, which is what bends the line (period_lin).
 
 .. image:: plots/period.png
 
@@ -225,8 +239,8 @@ Results
 
 A range gives the least and greatest mismatch samples, or for duty_5pf the mean minus and plus
 three sigma of 20 samples. "no value" means the run gave no figure, and the reason is on the
-pending list (``signoff/pending``). Rows whose names start with ``review_``, ``cfoa_``, ``clamp_`` and ``model_``
-are the project's own.
+pending list (``signoff/pending``). Rows whose names start with ``review_``, ``cfoa_``, ``clamp_``, ``flip_``, ``sensor_``, ``cx_``
+and ``model_`` are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -541,18 +555,95 @@ are the project's own.
      - 83.67
      - extracted CFOA
    * - cfoa_edge_rise
-     - ≤ 200 ns
+     - ≤ 60 ns
      - 149.1
      - 141.5
      - 192.7
      - 124.9
      - extracted CFOA
    * - cfoa_edge_fall
-     - ≤ 200 ns
+     - ≤ 60 ns
      - 141.9
      - 139.2
      - 180.8
      - 120.1
+     - extracted CFOA
+   * - flip_tau_5pf
+     - ≤ 25 ns
+     - 45.94
+     - 45.7
+     - 52.82
+     - 39.87
+     - extracted CFOA
+   * - flip_tau_50pf
+     - ≤ 25 ns
+     - 82.07
+     - 76.57
+     - 110.2
+     - 65.76
+     - extracted CFOA
+   * - flip_delay_5pf
+     - reported ns
+     - 195.9
+     - 203.5
+     - 222.3
+     - 175.3
+     - extracted CFOA
+   * - flip_delay_50pf
+     - reported ns
+     - -80.93
+     - 10.3
+     - -87.95
+     - -10.59
+     - extracted CFOA
+   * - cx_own_capacitance
+     - reported pF
+     - 0.6509
+     - 0.6224
+     - 0.6752
+     - 0.6335
+     - schematic
+   * - cfoa_intercept
+     - ≤ 400 ns
+     - 615.7
+     - 571.9
+     - 624.1
+     - 626.9
+     - extracted CFOA
+   * - sensor_open_running
+     - ≥ 12
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted CFOA
+   * - sensor_open_period
+     - ≤ 828.125 ns
+     - no value
+     - no value
+     - no value
+     - no value
+     - extracted CFOA
+   * - sensor_open_current
+     - ≤ 560 uA
+     - 118.5
+     - 142.1
+     - 89.72
+     - 89.71
+     - extracted CFOA
+   * - sensor_short_edges
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted CFOA
+   * - sensor_short_current
+     - ≤ 560 uA
+     - 144.1
+     - 137
+     - 128.8
+     - 158.8
      - extracted CFOA
 
 The model
@@ -644,8 +735,9 @@ slack and 0.115 ns of hold slack, with no routing violation (routed netlist).
 Known limits of this version
 ----------------------------
 
-The flip of the generator is slow, which leaves two rows unmet: period_lin at ss_hot and duty_5pf
-at ff_cold. VZ follows the rppd corner and leaves its 0.35 to 0.40 V band at ff_cold. The figures
-and the reasons are on the pending list. The open sensor stops the generator instead of letting it
-run fast, and loads of about 2 to 5 pF are not flagged. The logic's clock is not gated after the
-calibration.
+The flip of the generator is slow (tau of 40 to 110 ns against the 25 ns that the plan budgets),
+which leaves period_lin unmet at ss_hot and duty_5pf at ff_cold, keeps the edges of O at 120 to
+193 ns and the intercept at 572 to 627 ns, and lets the generator rest with the sensor open instead
+of running fast. VZ follows the rppd corner and leaves its 0.35 to 0.40 V band at ff_cold. The
+figures and the reasons are on the pending list. Loads of about 2 to 5 pF are not flagged. The
+logic's clock is not gated after the calibration.

@@ -407,3 +407,174 @@ unjudged at the handover and after a time-out, no hang, no latch, one clock doma
 phase reachable, no false err on a good sensor from 5 to 50 pF, no log of a non-positive number in
 the model, a well-conditioned fit, the converter's one-pole extraction (within 0.03 % of the fv
 bench) and the meaning of the drift figure.
+
+Review of the corners, the mismatch and the drawn core
+-------------------------------------------------------
+
+The sign-off run with the drawn core, its mismatch samples and reruns of its duty deck with the flip
+loop's nodes saved were read again. Findings R15 to R21 were checked by a second reader before they
+were written down, who corrected three of them: the period's nonlinearity is the 2 tau ln C term,
+not the growth of the flip from 5 to 50 pF (against a best-fit line that growth leaves only 0.12 %),
+a 60 ns flip from the ideal threshold is out of reach at 50 pF even with ideal mirrors, so the edges
+of O are held instead, and Rx is better left counted in R1 than cut to a few kohm. The figures in the
+last column come from the sign-off run of commit e8d84b9 with the extracted CFOA core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and what it gave
+   * - R15
+     - The flip regenerates through Z's net conductance 1/R1 - 1/R2 = 7.9 uS only, so Z grows with
+       tau of about C_Z x 127 kohm, and the flip is paced by the CX ramp. The period then carries a
+       term of about 2 tau ln C, which against the best-fit line leaves -0.34, +0.12, +0.35 and
+       -0.13 times 2 tau at 5, 10, 20 and 50 pF. With tau of 95 to 120 ns at 50 pF at ss_hot this
+       is the whole period_lin miss (0.912 %). Z and the clamps' gain nodes also decay through each
+       half period, and at each flip CCU and CCL carry Z's step past the rails onto DU and DL.
+     - blocks period_lin
+     - Not mended. Three attempts at a faster flip loop were simulated and taken out (the review
+       of the change below, and the design failures). Z carries about 105 fF, and the Z mirrors'
+       gate nodes, not Z's capacitance, set most of tau.
+     - Rows ``flip_tau_5pf`` and ``flip_tau_50pf`` (25 ns at most, pending): 39.9 to 52.8 ns at 5 pF and
+       65.8 to 110.2 ns at 50 pF over the four corners. ``flip`` also prints the delay from the ideal
+       threshold to O at VREF: 175.3 to 222.3 ns at 5 pF. At 50 pF it is near zero or negative (-88.0 to
+       10.3 ns),
+       because the clamps' 0.1 uA biases move the real threshold by about 10 mV of O - CX, which
+       the slow ramp at 50 pF takes more than 100 ns to cover.
+   * - R16
+     - The duty cycle was centred at one corner by a twin 15 % wider than its pair (MKZ3), and the
+       rise and fall flips differ by up to 43 ns at ff_cold, an asymmetry that scales as 1/T where
+       a skew does not. The corner means span 49.77 to 50.83 %.
+     - blocks duty_5pf
+     - Not mended: centring by symmetry needs both Z mirrors of one kind with matched drain
+       voltages, which the attempts did not reach (the follower-driven NMOS mirror against the
+       flipped PMOS one centred the means at 48.07 to 49.38 % on the schematic).
+     - ``duty`` with 20 samples at every corner (row ``duty_5pf``, pending): 48.45 to 51.81 % at tt, 48.22 to 51.30 % at ss_cold, 48.11 to 51.79 % at ss_hot and 49.14 to 52.52 % at ff_cold, as before.
+   * - R17
+     - The edge rows held 200 ns, the figure of the circuit, not the plan's 60 ns.
+     - a gate that held nothing
+     - ``cfoa_edge_rise`` and ``cfoa_edge_fall`` now hold 60 ns. O's edge takes about 2.2 tau, so
+       they wait for R15.
+     - ``duty`` at every corner (pending): rise 124.9 to 192.7 ns, fall 120.1 to 180.8 ns.
+   * - R18
+     - The period line's intercept is 27 to 29 % of the 10 pF period, and its spread over corners
+       (55 ns) passes into the 20 pF period as an error that the calibration on the 10 pF
+       reference does not remove.
+     - error of the user's reading
+     - The intercept is split in two. CX's own capacitance with the bare pad (R1's and R3's ends,
+       the selector, the reference's off side, the pad, its ESD diodes and the wiring) is printed
+       by ``cx_load`` and gives about 100 to 115 ns at 150 to 170 ns/pF; the rest, about 450 to
+       520 ns, is the two flips at about 5 tau each. The project row ``cfoa_intercept`` holds
+       400 ns, the figure with tau at 25 ns, and the datasheet gives the intercept with its
+       spread.
+     - ``cx_load``: 0.622 to 0.675 pF. ``lin`` (row ``cfoa_intercept``, pending): 571.9 to 626.9 ns.
+   * - R19
+     - VZ is IREF times an rppd and reads 0.329 V at ff_cold against 0.35 to 0.40 V.
+     - project rows open
+     - Not tried again: VZ as VREF times a resistor ratio was to go with new clamps, and the
+       clamps did not change.
+     - ``window`` (rows ``cfoa_vz_high`` and ``cfoa_vz_low``, pending): 0.329 V at ff_cold.
+   * - R20
+     - R1 is 85 k of rppd plus the X stage's Rx of about 15 k, and Rx moves with current, process
+       and temperature.
+     - minor
+     - Kept as it is. The period hardly depends on R1 (d ln T / d ln R1 = -0.026), and an Rx of a
+       few kohm would need about 6 uA in each X-stage device, which widens the duty spread and
+       takes the window. The second attempt at a faster flip, with the X stage at twice its
+       current, lost the window at ss_cold (-12.9 and -15.1 mV).
+     - ``window`` at every corner, ``vsup`` at tt (row ``vdd_shift``: 0.3865 %).
+   * - R21
+     - With the sensor open the generator runs a few periods and rests at its balanced point,
+       where it draws about 32 uA more, and err stays low until the watchdog; with the sensor
+       shorted SQ stops at the handover.
+     - a silent hang on a broken wire or a short
+     - The logic's sensor monitor flags both (no SQ edge for 64 us, or a period under 54 clocks).
+       The balanced point is stable while tau exceeds R1 || R3 times CX's own capacitance (about
+       40 ns), so the generator only runs with the sensor open once R15 is mended; the first two
+       attempts did run (296 and 404.7 ns at tt on the schematic).
+     - ``sensor_fault`` at every corner: with the sensor open the generator rests, with no SQ rise in the last 10 us at any corner and 89.7 to 142.1 uA from VDD (rows
+       ``sensor_open_running`` and ``sensor_open_period``, pending); shorted, no SQ edge in the
+       last 10 us at any corner, and 128.8 to 158.8 uA from VDD. ``logic_tb``, the open and shorted
+       cases.
+
+Review of the flip-loop change
+------------------------------
+
+The first attempt at a faster flip loop was given to a reviewer with the specification, the plan,
+R15 to R21 and the proposed netlist, after exploratory runs of its variants on the generator
+fixture had been made to budget tau and before any bench ran it. The reviewer reused those runs
+and made its own: transients of the fixture with current probes, twelve mismatch samples at tt,
+and one AC run of R2's capacitance. It ran no loop-gain analysis. Its findings decided what the
+two later attempts changed, and none of the three went in (see the design failures, "Faster flip
+loop, three attempts").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and what it gave
+   * - V1
+     - Without CCU and CCL, Z rings after every flip with a damping ratio of about 0.05. At
+       ss_hot the falling flip bounces back 270 mV, to about 100 mV from VREF.
+     - blocks the clamp and edge rows
+     - The second attempt put CCU and CCL back, which took the ringing out and tau back up to 43
+       to 45 ns at tt. Capacitors from DU and DL to the rails instead made the generator flip
+       twice in a period.
+     - Hand runs of the fixture at tt and ff_cold.
+   * - V2
+     - sigma(duty) 0.62 % at tt over 12 samples against 0.45 %, from about 18 nA of offset at the
+       flip: MKC3 against MKZ3 in moderate inversion and the doubled X-stage current through both
+       mirrors.
+     - blocks duty_5pf
+     - The third attempt put the X stage back at 1 uA and matched MKC3 and MKZ3 at 16/16 um.
+     - Its duty means (48.07 to 49.38 %) already failed the row without mismatch.
+   * - V3
+     - At the falling flip's peak current D4 rises to within 33 to 64 mV of X, so M4 runs in triode;
+       the 2/24 um mirror needs about 1 V more Vgs from 0.3 to 7 uA than D4 has room for.
+     - blocks the window at ss_hot
+     - A wider mirror (4/12 um) left MN4Z conducting at the follower's floor and stopped the
+       generator. Not mended.
+     - The third attempt's drawn core lost the window's low edge at ss_hot (-97.4 mV).
+   * - V4
+     - After each rising flip D4 falls to 0 V, while the follower holds G4 at its own Vsg, so MN4Z
+       keeps sinking 0.3 to 0.7 uA from Z.
+     - degrades the clamp margin
+     - Inherent in a mirror whose gate a follower drives. Not mended.
+     - Reviewer's runs with current probes.
+   * - V5
+     - Z carries about 105 fF (44 fF of it R2's own rppd capacitance), about 13 ns of tau, and the
+       Z mirrors pass on only 54 % of the X-stage current change across a flip, a lag of about
+       29 ns at tt and 46 ns at ss_hot. Cutting Z's capacitance alone cannot reach 25 ns.
+     - blocks the tau rows
+     - Both mirrors need a gate drive outside the mirror path. On the PMOS side that would be an
+       NMOS follower, whose body effect at G3 leaves no room below VDD without an isolated p-well.
+     - Rows ``flip_tau_5pf`` and ``flip_tau_50pf``, pending.
+   * - V6
+     - With a flipped PMOS mirror and a buffered NMOS mirror the duty cycle is centred by
+       cancellation: 49.10 % at 50 pF against 49.89 % at 5 pF at tt, and a change of the PMOS
+       side's bias alone moved it to 52.13 %.
+     - degrades the duty means
+     - Not mended, for the reason under V5.
+     - Hand runs at 5 and 50 pF.
+   * - V7
+     - Rx reads 15.5 kohm at ss_hot in the changed core, against 15 k.
+     - minor
+     - The change was taken out; today's core is unchanged.
+     - Reviewer's runs.
+   * - V8
+     - The changed devices kept the junction areas of their old sizes in the netlist.
+     - minor
+     - The schematic that was simulated by the benches had the areas computed by xschem.
+     - Reading the netlist.
+
+The reviewer found sound: the leak of the idle clamp device at its limit (1.3 to 4.5 nA, at most
+0.45 mV of threshold), the limits engaging only at the end of a hold with 150 to 230 mV to spare,
+the start from rest at every corner at 5 pF, and the generator running with the sensor open.

@@ -13,7 +13,8 @@ set sources [dict create \
     model "model" model_fv "model" logic_tb "RTL" logic_reset "RTL" logic_flow "routed netlist" \
     fv "schematic" loop "schematic" \
     window "extracted CFOA" clamp "extracted CFOA" cal "extracted CFOA" duty "extracted CFOA" \
-    lin "extracted CFOA" vsup "extracted CFOA" trim "extracted CFOA" start "extracted CFOA"]
+    lin "extracted CFOA" vsup "extracted CFOA" trim "extracted CFOA" start "extracted CFOA" \
+    flip "extracted CFOA" sensor_fault "extracted CFOA" cx_load "schematic"]
 
 proc fail {message} {
     puts stderr "results: $message"

@@ -34,6 +34,19 @@ proc check_error {name script pattern} {
     incr failed
 }
 
+# Runs a bench's post script as signoff does, in folder with VDDL at 1.2 V; returns its exit
+# status and what it printed
+proc run_post {script folder} {
+    global root
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDDL) 1.2
+    set status [catch {exec tclsh [file join $root benches $script] 2>@1} output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    return [list $status $output]
+}
+
 foreach file [lsort [glob -nocomplain -directory [file join $root tests] test_*.tcl]] {
     if {[catch {uplevel #0 [list source $file]} message]} {
         incr failed

@@ -87,22 +87,12 @@ file delete $scratch
 file mkdir $folder
 set wave [file join $folder cal_wave.txt]
 
-proc cal_post_run {folder} {
-    set saved [array get ::env SIGNOFF_*]
-    set ::env(SIGNOFF_DIR) $folder
-    set ::env(SIGNOFF_VDDL) 1.2
-    set status [catch {exec tclsh [file join $::root benches cal_post.tcl] 2>@1} output]
-    array unset ::env SIGNOFF_*
-    array set ::env $saved
-    return [list $status $output]
-}
-
 set channel [open $wave w]
 foreach time $times level $square ready $done current $vdd low $vddl {
     puts $channel [format "%.10e %.10e %.10e %.10e %.10e" $time $level $ready $current $low]
 }
 close $channel
-lassign [cal_post_run $folder] status output
+lassign [run_post cal_post.tcl $folder] status output
 check "script exits 0" {$status == 0}
 check "script prints the frequency" {[regexp -line {^ref_freq_khz = (\S+)$} $output -> value] && [near $value 470.0 0.01]}
 check "script prints the current" {[regexp -line {^idd_ua = (\S+)$} $output -> value] && [near $value 150.0 0.01]}
@@ -110,16 +100,16 @@ check "script prints the current" {[regexp -line {^idd_ua = (\S+)$} $output -> v
 set channel [open $wave w]
 puts $channel "0 0 0 0 0\n1e-8 1.2 garbled 0 0"
 close $channel
-lassign [cal_post_run $folder] status output
+lassign [run_post cal_post.tcl $folder] status output
 check "garbled data fails" {$status != 0 && ![string match "*=*" $output]}
 
 set channel [open $wave w]
 puts $channel "0 0 0 0\n1e-8 1.2 0 0"
 close $channel
-lassign [cal_post_run $folder] status output
+lassign [run_post cal_post.tcl $folder] status output
 check "missing column fails" {$status != 0 && ![string match "*=*" $output]}
 
 file delete $wave
-lassign [cal_post_run $folder] status output
+lassign [run_post cal_post.tcl $folder] status output
 check "missing data fails" {$status != 0 && [string match "*cannot read*" $output]}
 file delete -force $folder

@@ -84,8 +84,11 @@ proc write_flip {file times z cx} {
     close $channel
 }
 proc run_flip_post {folder} {
-    global root
-    return [exec env SIGNOFF_DIR=$folder tclsh [file join $root benches flip_post.tcl] 2>@1]
+    lassign [run_post flip_post.tcl $folder] status output
+    if {$status} {
+        error $output
+    }
+    return $output
 }
 lassign [flip_wave 20e-9 30e-9 100e-9] times z cx
 write_flip [file join $folder flip_5pf.txt] $times $z $cx

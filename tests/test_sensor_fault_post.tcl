@@ -154,19 +154,9 @@ sensor_fault_write $open_file $running
 check "record: whole" {[llength [lindex [sensor_fault_post::read_record $open_file 20e-6] 0]] == [llength $times]}
 
 # The whole script on files, as signoff runs it
-proc sensor_fault_run {folder} {
-    set saved [array get ::env SIGNOFF_*]
-    set ::env(SIGNOFF_DIR) $folder
-    set ::env(SIGNOFF_VDDL) 1.2
-    set status [catch {exec tclsh [file join $::root benches sensor_fault_post.tcl] 2>@1} output]
-    array unset ::env SIGNOFF_*
-    array set ::env $saved
-    return [list $status $output]
-}
-
 sensor_fault_write $open_file $running
 sensor_fault_write $short_file $stopped
-lassign [sensor_fault_run $folder] status output
+lassign [run_post sensor_fault_post.tcl $folder] status output
 check "script exits 0" {$status == 0}
 check "script prints the rises" {[regexp -line {^open_rises = (\S+)$} $output -> value] && $value == 17}
 check "script prints the period" {[regexp -line {^open_period_ns = (\S+)$} $output -> value] && [near $value 600.0 1e-6]}
@@ -175,20 +165,20 @@ check "script prints the short edges" {[regexp -line {^short_edges = (\S+)$} $ou
 check "script prints the short current" {[regexp -line {^short_idd_ua = (\S+)$} $output -> value] && [near $value 200.0 1e-6]}
 
 sensor_fault_write $open_file [sensor_fault_running 3.5e-6]
-lassign [sensor_fault_run $folder] status output
+lassign [run_post sensor_fault_post.tcl $folder] status output
 check "resting: exits 0 with the note" {$status == 0 && [string match "*no period printed*" $output]}
 check "resting: prints no period" {![regexp -line {^open_period_ns} $output] && [regexp -line {^open_rises = 0$} $output]}
 
 sensor_fault_write $open_file $running
 sensor_fault_text $short_file "0 0 -1e-4\n1e-8 1.2 nan\n"
-lassign [sensor_fault_run $folder] status output
+lassign [run_post sensor_fault_post.tcl $folder] status output
 check "garbled short record fails" {$status != 0 && ![string match "*=*" $output]}
 
 sensor_fault_write $short_file [sensor_fault_wave {0.1e-6} {0.3e-6} 19e-6]
-lassign [sensor_fault_run $folder] status output
+lassign [run_post sensor_fault_post.tcl $folder] status output
 check "short record fails" {$status != 0 && [string match "*short of 20 us*" $output] && ![string match "*=*" $output]}
 
 file delete $short_file
-lassign [sensor_fault_run $folder] status output
+lassign [run_post sensor_fault_post.tcl $folder] status output
 check "missing short record fails" {$status != 0 && [string match "*cannot read*sensor_short.txt*" $output]}
 file delete -force $folder

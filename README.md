@@ -29,14 +29,15 @@ Design failures note what went wrong on the way.
 ## Results
 
 The figures below are those of one run of `signoff run signoff/helka.toml`, whole, by `.ci/run` on
-commit 3922af3 in a clean clone with an empty HOME, tabulated by `make results` (`scripts/results.tcl`
+commit e8d84b9 in a clean clone with an empty HOME, tabulated by `make results` (`scripts/results.tcl`
 on that run's folder). In that run every bench that holds the CFOA simulates the core extracted from
 its drawn layout (capacitance only), and the other blocks are their schematics with estimated wire
 loads. The From column says which: "extracted CFOA" for a bench that holds the CFOA core,
-"schematic" for the converter benches, which do not, "model" for the real-number model fitted at
+"schematic" for the benches that do not (the converter, and CX's own loads in cx_load), "model" for the real-number model fitted at
 that corner, and "RTL" or "routed netlist" for the calibration logic. A range is the least and
 greatest of the mismatch samples, and for duty_5pf the mean minus and plus three sigma of 20
-samples. Rows whose names start with review_, cfoa_, clamp_ and model_ are the project's own.
+samples. Rows whose names start with review_, cfoa_, clamp_, flip_, sensor_, cx_ and model_ are the
+project's own.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
@@ -83,168 +84,55 @@ samples. Rows whose names start with review_, cfoa_, clamp_ and model_ are the p
 | clamp_pm_high_peak | ≥ 45 deg | 89.82 | 89.64 | 90.73 | 88.91 | extracted CFOA |
 | clamp_pm_low_hold | ≥ 45 deg | 74.41 | 71.85 | 79.09 | 69.79 | extracted CFOA |
 | clamp_pm_low_peak | ≥ 45 deg | 87.18 | 86.04 | 90.89 | 83.67 | extracted CFOA |
-| cfoa_edge_rise | ≤ 200 ns | 149.1 | 141.5 | 192.7 | 124.9 | extracted CFOA |
-| cfoa_edge_fall | ≤ 200 ns | 141.9 | 139.2 | 180.8 | 120.1 | extracted CFOA |
+| cfoa_edge_rise | ≤ 60 ns | 149.1 | 141.5 | 192.7 | 124.9 | extracted CFOA |
+| cfoa_edge_fall | ≤ 60 ns | 141.9 | 139.2 | 180.8 | 120.1 | extracted CFOA |
+| flip_tau_5pf | ≤ 25 ns | 45.94 | 45.7 | 52.82 | 39.87 | extracted CFOA |
+| flip_tau_50pf | ≤ 25 ns | 82.07 | 76.57 | 110.2 | 65.76 | extracted CFOA |
+| flip_delay_5pf | reported ns | 195.9 | 203.5 | 222.3 | 175.3 | extracted CFOA |
+| flip_delay_50pf | reported ns | -80.93 | 10.3 | -87.95 | -10.59 | extracted CFOA |
+| cx_own_capacitance | reported pF | 0.6509 | 0.6224 | 0.6752 | 0.6335 | schematic |
+| cfoa_intercept | ≤ 400 ns | 615.7 | 571.9 | 624.1 | 626.9 | extracted CFOA |
+| sensor_open_running | ≥ 12 | 0 | 0 | 0 | 0 | extracted CFOA |
+| sensor_open_period | ≤ 828.125 ns | no value | no value | no value | no value | extracted CFOA |
+| sensor_open_current | ≤ 560 uA | 118.5 | 142.1 | 89.72 | 89.71 | extracted CFOA |
+| sensor_short_edges | ≤ 0 | 0 | 0 | 0 | 0 | extracted CFOA |
+| sensor_short_current | ≤ 560 uA | 144.1 | 137 | 128.8 | 158.8 | extracted CFOA |
 
-Rows that are not met are listed with their reasons in `signoff/pending`. period_lin at ss_hot and
-duty_5pf at ff_cold come from the CFOA's slow flip, each after three recorded attempts, and are the
-subject of the next redesign of its flip loop. The VZ rows at ff_cold follow the resistor corner.
-Every part of the specification is built: the model meets model_p20 at every corner (0.0005 to 0.63
-%, least margin at ss_hot, where the flip's tau is 117 ns), the logic closes in the stock OpenROAD
-flow with no violation, and the four planted faults are caught (fault_circuit, fault_model and
-fault_logic in `signoff/helka.toml`, fault_layout in `signoff/cfoa.toml`). The stretch row
-model_lin_fine is missed at every corner. It measures the model's periods in 0.5 pF steps, which
-find more bend than the specification's four capacitances do (0.65 % against 0.41 % at tt, on the
-same model). tt calibrates at code 32, ss_cold and ss_hot at code 14 and ff_cold at code 55, in the
-cal bench and in the model alike.
+Rows that are not met are listed with their reasons in `signoff/pending`. All of them come from
+the CFOA's slow flip, except the VZ rows at ff_cold, which follow the resistor corner. Z grows out
+of its held level with a time constant of 40 to 53 ns at 5 pF and 66 to 110 ns at 50 pF
+(flip_tau_5pf and flip_tau_50pf, against the 25 ns that the plan budgets), so the edges of O take
+120 to 193 ns against 60 ns, the period line's intercept is 572 to 627 ns against the 400 ns that
+a 25 ns flip would leave, period_lin misses at ss_hot and duty_5pf at ff_cold, and with the sensor
+open the generator rests at its balanced point instead of running (sensor_open_running and
+sensor_open_period), which the logic's watchdog then flags. Three attempts at a faster flip loop
+were simulated and taken out; see the design failures, "Faster flip loop, three attempts", and
+the review of the change in the design review. Every part of the specification is built: the
+model meets model_p20 at every corner (0.0005 to 0.63 %, least margin at ss_hot), the logic closes
+in the stock OpenROAD flow with no violation, and the four planted faults are caught (fault_circuit,
+fault_model and fault_logic in `signoff/helka.toml`, fault_layout in `signoff/cfoa.toml`). The
+stretch row model_lin_fine is missed at every corner. It measures the model's periods in 0.5 pF
+steps, which find more bend than the specification's four capacitances do (0.65 % against 0.41 %
+at tt, on the same model). tt calibrates at code 32, ss_cold and ss_hot at code 14 and ff_cold at
+code 55, in the cal bench and in the model alike. Every row that the earlier run of commit 3922af3
+printed reads the same to every digit here.
+
+Three benches watch the flip. `flip` runs the generator from rest at 5 and 50 pF with the mid code
+and reads, at each flip, the time Z takes to move from 20 to 200 mV past its held level (over ln 10,
+the growth time constant tau) and the delay from the ideal threshold to O crossing VREF. At 50 pF
+that delay comes out near zero or negative, because the clamps' 0.1 uA biases move the real
+threshold by about 10 mV of O - CX, which the slow ramp takes longer to cover than the flip takes.
+`cx_load` prints CX's own capacitance with the sensor pad bare (an AC run of R1's and R3's ends,
+the selector, the reference's off side, the pad, its ESD diodes and the wiring), which sets about
+100 to 115 ns of the intercept. `sensor_fault` runs the generator for 20 us with the sensor open
+and again with SENS shorted to VSS through 1 ohm, and counts SQ's edges and the supply current in
+the last 10 us of each.
 
 The run named above, the whole of `.ci/run` with SIGNOFF PASS for the CFOA core and SIGNOFF OPEN for
-Helka, took 45 minutes 45 seconds on 8 cores, with nothing else simulating. That is over the 30
-minutes that CI aims at. The model bench adds about 40 processor-minutes (7 to 13 minutes a corner)
-to the 217 of the last run without it, and its runs at ss_cold, ss_hot and ff_cold start only after
-the start-up runs, in the order of the locked rows, so they end last. See the design failures, "CI
-over its 30 minutes".
-
-## Crossings
-
-Each block's shortest bench was run once, nominal devices, at ss_cold and at three crossings of
-the specification's ranges that the locked corners leave out: ff at 125 C and 3.0 V (ff_hot_low),
-ss devices with bcs resistors and capacitors at -40 C and 3.0 V (ss_bcs_cold), and ff devices with
-wcs passives at 125 C and 3.6 V (ff_wcs_hot). The corners are in `sweeps/crossings.toml`, and the
-run is `make crossings` (log in `build/crossings.log`). The figures below come from one such run
-on commit 124dc23 (about 7 minutes on 8 cores), with the extracted CFOA core and the other blocks
-as schematics.
-
-| Bench, figure | ss_cold | ff_hot_low | ss_bcs_cold | ff_wcs_hot |
-|---|---|---|---|---|
-| window, margin low / high (mV) | 21.8 / 21.5 | 406.7 / 277.0 | 92.5 / 92.7 | 320.8 / 700.6 |
-| window, VZ high / low (V) | 0.376 / 0.380 | 0.313 / 0.320 | 0.309 / 0.313 | 0.394 / 0.397 |
-| window, VZ match (%) | -1.09 | -2.06 | -1.30 | -0.62 |
-| clamp, least phase margin (deg) | 71.8 | 75.0 | 70.4 | 76.7 |
-| duty, nominal (%) | 49.63 | 49.90 | 49.99 | 50.50 |
-| duty, rise / fall of O (ns) | 141 / 139 | 182 / 172 | 130 / 125 | 187 / 177 |
-| loop, pm_diff / pm_cm (deg) | 84.7 / 73.2 | 86.8 / 68.0 | 85.6 / 70.4 | 86.1 / 71.5 |
-| start, osc_us / cm_mv | 3.82 / 0.95 | 3.52 / 2.34 | 3.01 / 1.02 | 5.00 / 2.42 |
-| fv, full scale (V) / linearity (% FS) | 1.314 / 0.060 | 0.908 / 0.009 | 0.883 / 0.004 | 1.347 / 0.082 |
-| trim, largest step / down / up (%) | 0.981 / 25.63 / 27.21 | no value | 1.038 / 27.08 / 28.66 | 1.064 / 27.82 / 29.69 |
-
-Three things miss there, and they stay as cases of the sweep. VZ is IREF times an rppd and follows
-the resistor corner, so it falls to 0.309 V at ss_bcs_cold and 0.313 V at ff_hot_low, and the
-match of the two levels reads -2.06 % at ff_hot_low against +-2 % (the VZ rows are open at
-ff_cold for the same reason). At ff_hot_low the trim bench gives no figure: its period line in
-R1 ‖ R3 misses a simulated code by 0.654 %, over the 0.15 % it allows before filling in the
-other codes from the line. Its eight simulated codes there give 29.38 % down and 30.18 % up, and
-steps of 1.06, 0.99 and 0.86 % across the three group boundaries (see the design failures, "Trim
-range at the hot crossing"). The rhigh pieces of the string's head shrink when hot and grow when
-cold, which widens the range at ff_hot_low and narrows it at ss_cold (25.63 % down, against 27.73 %
-before them). Since the start bench took trtol=1 and pivtol=1e-20 it completes at every crossing,
-and since the window bench sweeps from 0.1 V it finds the low edge at the hot crossings.
-
-## CFOA layout
-
-The CFOA core is drawn in Magic by `layout/cfoa.tcl` (`make layout`), which places the kit's
-device generators in rows and wires them with straight metal. Its device sizes, finger counts and
-row order sit in two tables at the top of the script. Matched pairs are placed in common centroid
-with dummies at the ends, and the long rppd resistors are series segments of about 40 um.
-`signoff/cfoa.toml` checks the core alone (DRC in the kit's deck, LVS, and the window margins of
-`benches/cfoa_window.sp` on the extracted netlist), and in `signoff/helka.toml` every bench
-simulates the extracted core with its wiring capacitance. `make layout-plot` draws
-`doc/plots/cfoa_layout.png`.
-
-The rows between the resistors and the bias rows hold the flip loop: the Z mirrors, the X stage
-and the capacitors CCU, CCL and CB4. A capacitor group has `-` as its bulk in the row table,
-so it gets no tie, tap or well, and its plates reach down to the channel below on short tabs. CB4
-sits beside MC4 in the row above the NMOS Z mirror, and no other net runs under it.
-The flip-loop nets (Z, G3, G4, D3, D4, X, N1 and N2) get their Metal4 spines first, at the median
-of their terminals and with the columns on either side left free, and their Metal3 tracks get
-0.6 um more room on both sides. Tracks and spines are 0.2 um wide between their via pads.
-
-The wiring capacitance of a net is the sum of the C elements on it in the netlist that
-`signoff extract signoff/cfoa.toml cfoa` writes (`build/extracted/cfoa.spice`). On the present
-layout (111.6 x 212.3 um) they are:
-
-| Net | Wiring capacitance (fF) |
-|---|---|
-| Z | 39.4 |
-| G3 | 37.2 |
-| G4 | 49.4 |
-| D3 | 18.1 |
-| D4 | 34.8 |
-| X | 31.7 |
-| N1 | 22.3 |
-| N2 | 36.0 |
-
-Note that these sums include more than wires. The kit's Magic extraction rules count a gate's poly
-area to the body as well. About 41 fF of G4 (the gates of MN4D and MN4Z, 16 by 2 um each) is to
-VSS and moved by only a few fF with every placement we tried, and much of N1, N2 and G3 comes
-from their gates in the same way.
-
-## Model
-
-`model/helka_model.sv` is a real-number model of one channel. With the sensor selected, the
-period at trim code n and sensor capacitance C is
-
-    T = k · (R1 ‖ R3(n)) · (C + Cpar) + 2τ · ln((C + Cpar) / Cref) + t0
-
-and with the reference selected C + Cpar is Cref and the log term is 0. The first term is the
-charging of CX, a line in R1 ‖ R3 through t0, and the second is the flip, which regenerates with τ
-from a CX slope that falls with the capacitance. The generator rests where (R1 ‖ R3) times the
-capacitance is below τ, and with the sensor shorted. Temperature and supply scale the period by
-quadratic terms about the fit point. Each flip drops a packet of G / (2 RB CB) into the converter's
-output, which leaks with RB CB between flips, so the settled output is G·f with G = 4·CA·VREF·RB.
-
-The model bench (`benches/model.tcl`) takes every parameter from block runs at the corner under
-test:
-
-| Parameters | Runs |
-|---|---|
-| R3(n), 64 codes | DC sweep of a second `r3trim` with the code lines, as in the trim bench |
-| k·Cref, R1, t0 | the reference at codes 0, 16, 32 and 63, a line in R1 ‖ R3 held to 0.15 % |
-| Cref, Cpar, τ | the sensor at 5, 10 and 50 pF, at the code that the model calibrates to on its line |
-| G, RB·CB | the converter at 940 kHz from 0.3 V, three window means 40 µs apart |
-| temperature terms (tt only) | the reference at the calibrated code at -40 and 125 C |
-| supply terms (tt only) | the reference at the calibrated code at 3.0 and 3.6 V |
-
-At the other corners the temperature and supply terms are 0, not fitted, and the parameter file
-says so. A second, short bench (`benches/model_fv.tcl`) fits the converter's part alone and prints
-the model's full scale G·f at 940 kHz for the row `model_full_scale`, so that the planted fault of
-that part (CA sized for half the packet) reruns a bench of half a minute instead of the whole model. The bench then runs the model with `helka_cal` in Icarus (`model/channel_tb.sv`): the
-logic calibrates on the model's reference and hands over to a 20 pF sensor. A transistor run at
-20 pF at that code, which is not one of the fitted runs, gives `model_p20`. The bench also prints
-the model's linearity on the specification's four capacitances beside the transistors' own, its
-linearity in 0.5 pF steps (`lin_fine_pct`, the stretch row `model_lin_fine`), its trim table, full
-scale and ripple, and at tt its drift over -40 to 125 C after the calibration at 27 C (`temp_drift`)
-and the transistors' drift at the same code (`review_clamp_tempco`).
-
-Away from the calibrated code the sensor's periods follow the reference line's scaling, which runs
-at ss_cold showed to be up to about 2 % off at 50 pF and 18 codes away (see the design failures,
-"Sensor periods away from the calibrated code"), so the model's figures over every code
-(`lin_fine_all_pct`) are rough. `make model-params` copies the four parameter sets of the last
-sign-off run to `tests/cases/model/`, where the logic's testbench reads them.
-
-## Calibration logic
-
-`helka_cal` searches the trim as the overview above says, and after the handover it watches the
-sensor: err rises when no SQ edge comes for 64 µs or a period is shorter than 54 clocks (0.84 µs),
-and falls with the next good period. A calibration error (the verify count outside 537 to 552, or
-no edge during the search) holds until reset. The datasheet gives the rules and their limits.
-
-Its self-checking testbench (`logic_tb`) runs the logic around the model at the four corners'
-parameter sets: calibration within 1.5 % of 470 kHz, the handover, sensors of 5, 20 and 50 pF,
-shorted and open sensors, a fast generator with an open sensor, the 53 and 54 clock limits, reset
-and pin mode in the middle of a search, process offsets over the whole code range, late starts,
-out-of-range references and the error window's ends. The Icarus reset test (`logic_reset`) fails on
-any unknown output, and a project test checks that Yosys finds no latch and that the testbench
-reaches every state.
-
-`make flow` takes the logic through the stock OpenROAD flow for sg13g2_stdcell
-(`scripts/flow.tcl` with `flow/config.mk` and `flow/helka_cal.sdc`), with slow and fast corners and
-a 5 % derate, to the routed design in `build/flow`. It then times the final design in OpenROAD
-with both corners' Liberty and the extracted parasitics, checks the routing, and prints
-`route_violations`, `setup_slack_ns`, `hold_slack_ns` and `derate_pct`, which it measures by timing
-the worst register path with the derates and again without them. The `logic_flow` bench runs the
-same script. The routing tracks are our own (`flow/make_tracks.tcl`), because the platform's miss
-the cells' pins and routing took more than twice as long on them.
+Helka, took 37 minutes 27 seconds on 8 cores, with nothing else simulating, over the 30 minutes
+that CI aims at. The model bench takes 7 to 13 minutes a corner, and its runs at ss_cold, ss_hot
+and ff_cold start only after the start-up runs, in the order of the locked rows, so they end last.
+See the design failures, "CI over its 30 minutes".
 
 ## Running it
 
@@ -260,7 +148,7 @@ transistors at 20 pF (about 10 minutes), and the logic's OpenROAD flow (about 2.
 
 The tests, which build everything (netlists, the logic's Verilator model and the drawn CFOA core),
 run the project's own short tests and the rule script on the core, and then the whole sign-off on
-every configuration in `signoff/` (about 45 minutes on 8 cores):
+every configuration in `signoff/` (about 40 minutes on 8 cores):
 
     make check
 
