@@ -27,22 +27,14 @@ proc flip_post::flips {times z vref hold_s} {
     return $kept
 }
 
-# First time at or after start at which sign * (values - level) reaches zero, interpolated
+# First crossing of level at or after start, rising for sign 1 and falling for -1
 proc flip_post::first_past {times values start level sign} {
-    set last_time ""
-    foreach time $times value $values {
+    foreach time [measure::crossings $times $values $level [expr {$sign > 0 ? "rise" : "fall"}]] {
         if {$time >= $start} {
-            if {$sign * ($value - $level) >= 0} {
-                if {$last_time eq "" || $value == $last_value} {
-                    return $time
-                }
-                return [expr {$last_time + ($level - $last_value) * ($time - $last_time) / ($value - $last_value)}]
-            }
-            set last_time $time
-            set last_value $value
+            return $time
         }
     }
-    error "flip_post: the record ends before reaching $level V"
+    error "flip_post: the record ends before crossing $level V"
 }
 
 # Per flip after settle_s: tau in s, Z moving from 20 to 200 mV past its held level (read half a
@@ -66,12 +58,13 @@ proc flip_post::measure {times output z cx vref settle_s} {
         set t200 [first_past $times $z $knee_time [expr {$knee + $sign * 0.2}] $sign]
         set tau [expr {($t200 - $t20) / log(10.0)}]
 
-        # The ideal threshold is where CX crosses it before O reaches VREF. Where the flip comes
+        # The ideal threshold is where CX crosses it after the last flip and before O reaches VREF.
+        # Where the flip comes
         # first (the clamps' bias currents move the real threshold), CX's ramp is carried on as a
         # line from the moment Z leaves its level, and the delay comes out negative.
         set threshold [expr {$held_output - ($knee - $vref) * $r1_over_r2}]
         set crossed [first_past $times $output $knee_time $vref $sign]
-        if {[catch {first_past $times $cx $knee_time $threshold [expr {-$sign}]} ideal] || $ideal > $crossed} {
+        if {[catch {first_past $times $cx $previous $threshold [expr {-$sign}]} ideal] || $ideal > $crossed} {
             set ramp_start [expr {$t20 - 50e-9}]
             set cx_start [duty_post::value_at $times $cx $t20]
             set slope [expr {($cx_start - [duty_post::value_at $times $cx $ramp_start]) / 50e-9}]

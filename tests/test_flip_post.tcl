@@ -46,6 +46,11 @@ set results [flip_post::measure $times $z $z $cx 1.3 3e-6]
 check "worst tau, rise slower" {[near [flip_post::worst_ns $results tau] 40.0 0.4]}
 check "delay 60 ns" {[near [flip_post::worst_ns $results delay] 60.0 1.0]}
 
+# CX crosses the ideal threshold 400 ns before the flip, before the held level is read
+lassign [flip_wave 20e-9 20e-9 400e-9] times z cx
+set results [flip_post::measure $times $z $z $cx 1.3 1.5e-6]
+check "late flip: delay 400 ns" {[near [flip_post::worst_ns $results delay] 400.0 1.0]}
+
 # a flip that comes 50 ns before CX reaches the ideal threshold
 lassign [flip_wave 20e-9 20e-9 -50e-9] times z cx
 set results [flip_post::measure $times $z $z $cx 1.3 1.5e-6]
