@@ -16,7 +16,7 @@ Every figure here is marked with where it comes from:
 - RTL or routed netlist: the calibration logic.
 
 Unless a line names another run, the figures and plots come from the sign-off run of commit
-e8d84b9 (``signoff run signoff/helka.toml``, whole, by ``.ci/run`` in a clean clone), and the
+5371e96 (``signoff run signoff/helka.toml``, whole, by ``.ci/run`` in a clean clone), and the
 plots were drawn from it by ``make plots``.
 
 Pins
@@ -190,7 +190,7 @@ the selector, the reference's off side, the pad, its ESD diodes and the wiring) 
 0.675 pF (``cx_load``, schematic), which at 150 to 170 ns/pF gives about 100 to 115 ns. The rest,
 about 450 to 520 ns, is the two flips of each period. At a flip Z leaves its clamped level and
 grows with a time constant tau of 39.9 to 52.8 ns at 5 pF and 65.8 to 110.2 ns at 50 pF
-(``flip``, extracted), and O then crosses VREF 175.3 to 222.3 ns after CX reaches the ideal
+(``flip``, extracted), and O then crosses VREF 221.0 to 272.7 ns after CX crosses the ideal
 threshold at 5 pF. Because the flip takes longer on the slower ramp of a larger capacitor, the
 period carries a term of about 2 tau ln C, which is what bends the line (period_lin).
 
@@ -584,10 +584,10 @@ and ``model_`` are the project's own.
      - extracted CFOA
    * - flip_delay_5pf
      - reported ns
-     - 195.9
-     - 203.5
-     - 222.3
-     - 175.3
+     - 236.1
+     - 225.9
+     - 272.7
+     - 221
      - extracted CFOA
    * - flip_delay_50pf
      - reported ns

@@ -417,7 +417,7 @@ were written down, who corrected three of them: the period's nonlinearity is the
 not the growth of the flip from 5 to 50 pF (against a best-fit line that growth leaves only 0.12 %),
 a 60 ns flip from the ideal threshold is out of reach at 50 pF even with ideal mirrors, so the edges
 of O are held instead, and Rx is better left counted in R1 than cut to a few kohm. The figures in the
-last column come from the sign-off run of commit e8d84b9 with the extracted CFOA core.
+last column come from the sign-off run of commit 5371e96 with the extracted CFOA core.
 
 .. list-table::
    :header-rows: 1
@@ -441,7 +441,7 @@ last column come from the sign-off run of commit e8d84b9 with the extracted CFOA
        gate nodes, not Z's capacitance, set most of tau.
      - Rows ``flip_tau_5pf`` and ``flip_tau_50pf`` (25 ns at most, pending): 39.9 to 52.8 ns at 5 pF and
        65.8 to 110.2 ns at 50 pF over the four corners. ``flip`` also prints the delay from the ideal
-       threshold to O at VREF: 175.3 to 222.3 ns at 5 pF. At 50 pF it is near zero or negative (-88.0 to
+       threshold to O at VREF: 221.0 to 272.7 ns at 5 pF. At 50 pF it is near zero or negative (-88.0 to
        10.3 ns),
        because the clamps' 0.1 uA biases move the real threshold by about 10 mV of O - CX, which
        the slow ramp at 50 pF takes more than 100 ns to cover.

@@ -476,7 +476,10 @@ CI over its 30 minutes
   fault stage 94 s), still over the 30 minutes. Cuts to the model bench's own runs were considered
   and not tried: three reference codes would leave the line nothing to be checked on, sensor runs
   carried in one transient with the capacitor altered have not been shown to settle, and a longer
-  time step would move the periods that the model is compared on.
+  time step would move the periods that the model is compared on. With the flip, cx_load and
+  sensor_fault benches added, the CI run of commit 5371e96 took 39 minutes 41 seconds (the sign-off
+  spec stage 2232 s), with every earlier row unchanged; the flip bench's 40 us run at 50 pF is the
+  longest of the three.
 
 Converter
 ---------

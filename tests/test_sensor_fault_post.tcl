@@ -1,3 +1,5 @@
+# Open and shorted sensor bench figures: edges, period and supply current in the last 10 us
+
 source [file join $root benches sensor_fault_post.tcl]
 
 # SQ of 1.2 V with 2 ns edges at the given rises and falls, on a 10 ns grid that holds every

@@ -29,7 +29,7 @@ Design failures note what went wrong on the way.
 ## Results
 
 The figures below are those of one run of `signoff run signoff/helka.toml`, whole, by `.ci/run` on
-commit e8d84b9 in a clean clone with an empty HOME, tabulated by `make results` (`scripts/results.tcl`
+commit 5371e96 in a clean clone with an empty HOME, tabulated by `make results` (`scripts/results.tcl`
 on that run's folder). In that run every bench that holds the CFOA simulates the core extracted from
 its drawn layout (capacitance only), and the other blocks are their schematics with estimated wire
 loads. The From column says which: "extracted CFOA" for a bench that holds the CFOA core,
@@ -88,7 +88,7 @@ project's own.
 | cfoa_edge_fall | ≤ 60 ns | 141.9 | 139.2 | 180.8 | 120.1 | extracted CFOA |
 | flip_tau_5pf | ≤ 25 ns | 45.94 | 45.7 | 52.82 | 39.87 | extracted CFOA |
 | flip_tau_50pf | ≤ 25 ns | 82.07 | 76.57 | 110.2 | 65.76 | extracted CFOA |
-| flip_delay_5pf | reported ns | 195.9 | 203.5 | 222.3 | 175.3 | extracted CFOA |
+| flip_delay_5pf | reported ns | 236.1 | 225.9 | 272.7 | 221 | extracted CFOA |
 | flip_delay_50pf | reported ns | -80.93 | 10.3 | -87.95 | -10.59 | extracted CFOA |
 | cx_own_capacitance | reported pF | 0.6509 | 0.6224 | 0.6752 | 0.6335 | schematic |
 | cfoa_intercept | ≤ 400 ns | 615.7 | 571.9 | 624.1 | 626.9 | extracted CFOA |
@@ -129,7 +129,7 @@ and again with SENS shorted to VSS through 1 ohm, and counts SQ's edges and the 
 the last 10 us of each.
 
 The run named above, the whole of `.ci/run` with SIGNOFF PASS for the CFOA core and SIGNOFF OPEN for
-Helka, took 37 minutes 27 seconds on 8 cores, with nothing else simulating, over the 30 minutes
+Helka, took 39 minutes 41 seconds on 8 cores, with nothing else simulating, over the 30 minutes
 that CI aims at. The model bench takes 7 to 13 minutes a corner, and its runs at ss_cold, ss_hot
 and ff_cold start only after the start-up runs, in the order of the locked rows, so they end last.
 See the design failures, "CI over its 30 minutes".
