@@ -141,9 +141,10 @@ VZ that followed the resistor corners
   the VZ rows stay open.
 
 Faster flip loop, three attempts
-  The flip regenerates slowly (design review R15), so we tried to change the loop itself. Each
-  attempt was simulated on the schematic, on the generator fixture at code 32 with the sensor
-  selected, by hand runs from commit c3e3064, and tau is read as the flip bench reads it. Today's
+  The flip regenerates slowly (design review R15), so we tried to change the loop itself. The
+  attempts were simulated on the schematic in hand runs from commit c3e3064: on the generator
+  fixture at code 32 with the sensor selected, and for the later two also with the window, duty
+  and lin benches. tau is read as the flip bench reads it. Today's
   core, extracted from its layout, gives on the same fixture tau of 48 to 57 ns at tt and 56 to 67 ns at ss_hot at 5 pF, and
   73 to 75 ns at ss_hot at 50 pF.
 
