@@ -59,9 +59,8 @@ proc flip_post::measure {times output z cx vref settle_s} {
         set tau [expr {($t200 - $t20) / log(10.0)}]
 
         # The ideal threshold is where CX crosses it after the last flip and before O reaches VREF.
-        # Where the flip comes
-        # first (the clamps' bias currents move the real threshold), CX's ramp is carried on as a
-        # line from the moment Z leaves its level, and the delay comes out negative.
+        # Where the flip comes first (the clamps' bias currents move the real threshold), CX's ramp
+        # is carried on as a line from the moment Z leaves its level, and the delay is negative.
         set threshold [expr {$held_output - ($knee - $vref) * $r1_over_r2}]
         set crossed [first_past $times $output $knee_time $vref $sign]
         if {[catch {first_past $times $cx $previous $threshold [expr {-$sign}]} ideal] || $ideal > $crossed} {
