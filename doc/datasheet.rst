@@ -58,7 +58,9 @@ Pins
      - square wave at the generator's frequency
    * - VOUTP, VOUTN
      - analog output
-     - differential DC voltage proportional to frequency, centred on VREF, for a 10 pF load each
+     - differential DC voltage proportional to frequency, centred on VREF. Each output must carry
+       a load of 10 pF to VSS: the integrator's common-mode loop needs it for its phase margin, and
+       the loop rows (ota_pm_diff, ota_pm_cm) are shown with this load.
 
 The calibration logic, ``helka_cal``, sits beside the macro in the chip's logic.
 

@@ -500,6 +500,11 @@ last column come from the sign-off run of commit 5371e96 with the extracted CFOA
        ``sensor_open_running`` and ``sensor_open_period``, pending); shorted, no SQ edge in the
        last 10 us at any corner, and 128.8 to 158.8 uA from VDD. ``logic_tb``, the open and shorted
        cases.
+   * - R22
+     - The pin table did not require the outputs' 10 pF, the common-mode loop's dominant pole.
+     - risks ota_pm_cm
+     - The pin table requires 10 pF to VSS on each output.
+     - ``loop``, 10 pF each: 70.11 to 73.21 deg.
 
 Review of the flip-loop change
 ------------------------------
